@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# loops.py   phase margin of both bias loops from the probe runs
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+from felsa.loop import phase_margin, return_ratio
+from felsa.wrdata import read_table
+
+
+NODES = {"active": "act", "blind": "blind"}
+
+
+def loop_gain(folder, loop):
+    """Loop gain of one bias loop from its voltage-probe and current-probe runs."""
+    node, probe = "v(sense_%s)" % NODES[loop], "i(vprobe_%s)" % NODES[loop]
+    runs = [read_table(os.path.join(folder, "loop_%s_%s.txt" % (loop, kind)), [node, probe])
+            for kind in ("voltage", "current")]
+    freq = runs[0]["frequency"].real
+    if freq.shape != runs[1]["frequency"].shape or abs(runs[1]["frequency"].real - freq).max() > 0:
+        raise ValueError("the %s loop's probe runs have different frequencies" % loop)
+    # the current from the bolometer node into the OTA input is -i(vprobe)
+    return freq, return_ratio(runs[0][node], -runs[0][probe], runs[1][node], -runs[1][probe])
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    for loop in ("active", "blind"):
+        margin, crossing = phase_margin(*loop_gain(folder, loop))
+        print("pm_%s_deg = %.4g" % (loop, margin))
+        print("fu_%s_khz = %.4g" % (loop, crossing / 1e3))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError) as error:
+        sys.exit("loops: %s" % error)

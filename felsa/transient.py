@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# transient.py   settling time and integration slope of waveforms
+# ----------------------------------------------------------------------------
+import numpy as np
+
+
+def _waveform(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal-length vectors")
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(values)):
+        raise ValueError("time must not fall and values must be finite")
+    return time, values
+
+
+def settling_time(time, values, target, band):
+    """First time after which values stay within band of target to the end."""
+    time, values = _waveform(time, values)
+    outside = np.nonzero(np.abs(values - target) > band)[0]
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ValueError("waveform has not settled by the end of the run")
+    return time[last + 1]
+
+
+def slope(time, values, start, stop):
+    """Least-squares slope of values over start <= time <= stop."""
+    time, values = _waveform(time, values)
+    if not start < stop:
+        raise ValueError("window must open before it closes")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError("fewer than 10 points inside the window")
+    if time[inside][-1] - time[inside][0] < 0.5 * (stop - start):
+        raise ValueError("the points cover less than half of the window")
+    return np.polyfit(time[inside], values[inside], 1)[0]

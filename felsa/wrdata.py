@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# wrdata.py   reader for ngspice wrdata tables
+# ----------------------------------------------------------------------------
+import numpy as np
+
+
+def read_table(path, names):
+    """Vectors of a table written with wr_singlescale and wr_vecnames set.
+
+    A complex vector fills two columns under one name and comes back complex.
+    Every requested name must be present, and every row complete.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError("cannot read %s: %s" % (path, error)) from error
+    if not header or not rows:
+        raise ValueError("%s holds no table" % path)
+    if any(len(row) != len(header) for row in rows):
+        raise ValueError("%s has a row of the wrong length" % path)
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError("%s has a value that is not a number" % path) from error
+
+    vectors = {header[0]: data[:, 0]}
+    column = 1
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise ValueError("%s lacks %s" % (path, ", ".join(missing)))
+    return vectors

@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# test_loop.py   return ratio and phase margin on loops with known answers
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from felsa.loop import phase_margin, return_ratio
+
+
+def two_pole_loop(freq, dc_gain, pole1, pole2):
+    s = 2j * np.pi * freq
+    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def probe_runs(forward, output_impedance, load_admittance):
+    # driver v_a = -A v_b - Zo i, load i + I = Yl v_b, probe v_b = v_a + V
+    den = 1 + forward + output_impedance * load_admittance
+    v1 = 1 / den
+    i1 = load_admittance / den
+    v2 = -output_impedance / den
+    i2 = -(load_admittance * output_impedance / den - 1)
+    return v1, i1, v2, i2
+
+
+def test_return_ratio_recovers_loaded_loop_gain():
+    freq = np.logspace(0, 7, 141)
+    forward = two_pole_loop(freq, 1e3, 10.0, 1e5)
+    output_impedance = 5e3 / (1 + 2j * np.pi * freq * 1e-9 * 5e3)
+    load_admittance = 2j * np.pi * freq * 2e-12 + 1e-6
+    expected = forward / (1 + output_impedance * load_admittance)
+    gain = return_ratio(*probe_runs(forward, output_impedance, load_admittance))
+    assert np.allclose(gain, expected, rtol=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    # crossing near 7.86 kHz: 180 - atan(786.2) - atan(0.7862) = 51.9 deg
+    freq = np.logspace(0, 7, 701)
+    pm, crossing = phase_margin(freq, two_pole_loop(freq, 1e3, 10.0, 1e4))
+    assert crossing == pytest.approx(7862, rel=0.01)
+    assert pm == pytest.approx(51.9, abs=0.3)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    freq = np.logspace(0, 8, 801)
+    pm, crossing = phase_margin(freq, two_pole_loop(freq, 1e4, 100.0, 1e12))
+    assert pm == pytest.approx(90, abs=0.5)
+    assert crossing == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_sign_of_feedback():
+    freq = np.logspace(0, 7, 141)
+    with pytest.raises(ValueError):
+        phase_margin(freq, -two_pole_loop(freq, 1e3, 10.0, 1e5))
+
+
+def test_phase_margin_rejects_bad_input():
+    freq = np.logspace(0, 3, 31)
+    with pytest.raises(ValueError):
+        phase_margin(freq, np.full(31, 0.5 + 0j))
+    with pytest.raises(ValueError):
+        phase_margin(freq, np.full(31, 10 + 0j))
+    with pytest.raises(ValueError):
+        phase_margin(freq[::-1], two_pole_loop(freq, 1e3, 1.0, 10.0))
+    with pytest.raises(ValueError):
+        phase_margin(freq[:-1], two_pole_loop(freq, 1e3, 1.0, 10.0))
+    with pytest.raises(ValueError):
+        return_ratio([], [], [], [])

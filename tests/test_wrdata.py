@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# test_wrdata.py   ngspice table reader
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from felsa.wrdata import read_table
+
+TABLE = """ frequency       v(b)            v(b)            i(v1)           i(v1)
+ 1.00000000e+03  9.99960523e-01 -6.28293727e-03 -3.94768591e-08 -6.28293727e-06
+ 1.00000000e+04  9.96067682e-01 -6.25847783e-02 -3.93231759e-06 -6.25847783e-05
+"""
+
+
+def test_complex_pairs(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(TABLE)
+    table = read_table(path, ["v(b)", "i(v1)"])
+    assert np.allclose(table["frequency"], [1e3, 1e4])
+    assert table["v(b)"][1] == pytest.approx(0.996067682 - 0.0625847783j)
+    assert table["i(v1)"][0].imag == pytest.approx(-6.28293727e-06)
+
+
+def test_real_columns(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text(" time v(out) v(x)\n 0 0.8 0.79\n 1e-6 0.7 0.8\n")
+    table = read_table(path, ["v(out)", "v(x)"])
+    assert np.allclose(table["v(out)"], [0.8, 0.7])
+    assert np.allclose(table["v(x)"], [0.79, 0.8])
+
+
+@pytest.mark.parametrize("text", ["", " time v(out)\n", " time v(out)\n 0 0.8\n 1e-6\n", " time v(out)\n 0 nope\n"])
+def test_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_table(path, ["v(out)"])
+
+
+def test_missing(tmp_path):
+    with pytest.raises(ValueError):
+        read_table(tmp_path / "absent.txt", ["v(out)"])
+    path = tmp_path / "tran.txt"
+    path.write_text(" time v(out)\n 0 0.8\n")
+    with pytest.raises(ValueError):
+        read_table(path, ["v(x)"])
