@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================
+Felsa design failures
+=====================
+
+1. Skimming core
+================
+
+1.1 Bias-loop phase margin with square loads
+--------------------------------------------
+
+The bias OTA first had pfet_01v8_lvt loads of W = 20 um, L = 20 um. A scratch
+sweep at fs, 1.98 V and -20 C gave 60.3 degrees, only 5 degrees over the
+limit. The cause was the OTA's mirror pole at the large, long loads. The loads
+were redrawn at the same 400 um2 as W = 40 um, L = 10 um in four fingers,
+which raised the margin by about 6 degrees at every corner. The systematic
+offset rose from 0.36 to 0.9 mV, but both loops carry it, so it cancels in
+the residual.
+
+1.2 Model bins in scratch decks
+-------------------------------
+
+A scratch operating point of the trim DAC stopped with "Dsub is negative" in
+bin 21 of nfet_01v8 on the 2-unit cascode (W = 4 um, L = 1 um, nf = 2).
+Without ngspice's hsa compatibility mode the bin is chosen by the total width
+and not by the finger width. Scratch decks now use the same start-up settings
+as the benches, with which every unit lies in one bin.
+
+1.3 Corner shift follows total width
+------------------------------------
+
+The kit scales its corner threshold shift by the total width of an instance,
+so legs written as N fingers of the 2 um unit still carry about 0.05 unit of
+fixed error at ss and ff and about 0.1 unit at sf and fs. The 1-unit leg is
+1.10 units at sf and -20 C, and the DNL there is 0.22 LSB against 0.3. The
+legs stay in the finger form that the architecture asks for, because N unit
+instances would raise the kit's mismatch by the same width factor. The effect
+is a property of the model, not of the drawn fingers, and is recorded here so
+that a rise in DNL at the skewed sections is read with it in mind.
+
+2. CTIA and bias generator
+==========================
+
+2.1 Cascode gate from a weak diode
+----------------------------------
+
+The first CTIA cascode gates came from lone long diodes (W = 1 um, L = 16 um).
+At ss and -20 C the folding sources had 0.52 V of drain, and the output stage
+lost gain above 1.0 V. A lone diode does not track the saturation voltage of
+the devices below a cascode. Each cascode line is now a long device in triode
+under a copy of the OTA's cascode at its own current density, which leaves the
+sources and sinks 0.13 to 0.26 V of drain at every corner.
+
+2.2 Input-pair tail headroom
+----------------------------
+
+With an input pair of W = 40 um, L = 1 um the tail had 0.265 V at ss and
+-20 C, against the 0.25 V that the architecture requires. The pair was widened
+to W = 80 um in 16 fingers, which moved the common source up to 0.292 V.
+
+2.3 Linearity window across the reset edge
+------------------------------------------
+
+The first line fit gave 0.58 % at tt. Its windows held the reset edge, where
+the switch starts to close before the pin reaches mid-supply. The windows now
+open only while the reset pin is below 10 % of its high level, and the reset
+residue is read from where it falls below 90 %.
+
+2.4 Integrate-phase loop gain below 1 kHz
+-----------------------------------------
+
+At 80 C the integrate-phase loop gain had 49 degrees of lead at 100 Hz,
+because the core's output resistance on x lifts it at low frequency, and the
+phase-margin code rightly refused a loop gain that does not start near zero
+phase. The sweep now starts at 1 kHz, where the phase is within 2.3 degrees of
+zero at ff and 80 C.
+
+2.5 Bias generator over its current budget
+------------------------------------------
+
+The bias generator draws 6.2 uA at tt including its reference, against a
+budget of 6 uA, because of channel-length modulation in its 1:1 copies.
+Halving the cascode replica legs put the PMOS replica into a narrow model bin
+and left the folding sources 0.07 V of drain, so it was reverted. The whole
+column stays far inside the supply-current row (31.3 uA against 120 uA at tt,
+from ``signoff sim signoff/felsa.toml supply --corner tt``).
+
+3. Trim register and benches
+============================
+
+3.1 Flops shifting two places in one edge
+-----------------------------------------
+
+In ngspice the register loaded 0011 in place of 1011, and in the whole column
+it held code 0 in place of 8. With a 1 ns step across a 5 ns clock edge, one
+flop's new output and the next flop's capture fall in the same step, so data
+moved two places in one edge. Tighter tolerances and Gear integration did not
+help. Every bench that clocks the register now puts extra breakpoints every
+0.25 ns from 1.5 to 4.5 ns into each rising clock edge, and the sequence bench
+checks the code pins in every slot, which catches the failure when the
+breakpoints are removed.
+
+3.2 Shared-library runs without the start-up file
+-------------------------------------------------
+
+Run through libngspice, the sequence bench stopped with "Dsub is negative".
+The shared library does not read signoff's start-up file, so hsa compatibility
+was off. The bench now replays that file's lines before loading its deck.
+
+3.3 Residual against a nominal Cint
+-----------------------------------
+
+The column bench first converted the vout slope to current with a nominal
+10 pF, but Cint is about 11.3 pF at the high-capacitance corner, which scales
+the residual by 13 %. The bench now sums the capacitance of Cint's eight kit
+capacitors at the corner. The sequence bench runs at tt only, where Cint is
+10.0 pF, and still uses the nominal value.
+
+3.4 Noise totals lost between plots
+-----------------------------------
+
+The noise bench kept its first total in a vector of the first noise plot,
+which the second analysis hid, so the figure could not be printed. The first
+total is now kept in a control variable.
