@@ -12,41 +12,33 @@ Cout     vout     0 1p
 Csdo     trim_sdo 0 5f
 
 * register: reset, shift 1011 MSB first, load on the fifth edge
-* The clock's rising edges carry extra points from 1.5 to 4.5 ns so that the
-* time step resolves each flop's capture before the next one's output moves.
 Vrst     rst_drive  0 pwl(0 0 12u 0 12.005u {vdd})
 Rrst     rst_drive  trim_rst_n 1k
-Vclk     clk_drive  0 pwl(0 0 61000n 0 61001.50n {vdd*0.30} 61001.75n {vdd*0.35} 61002.00n {vdd*0.40}
-+                    61002.25n {vdd*0.45} 61002.50n {vdd*0.50} 61002.75n {vdd*0.55}
-+                    61003.00n {vdd*0.60} 61003.25n {vdd*0.65} 61003.50n {vdd*0.70}
-+                    61003.75n {vdd*0.75} 61004.00n {vdd*0.80} 61004.25n {vdd*0.85}
-+                    61004.50n {vdd*0.90} 61005n {vdd} 61500n {vdd} 61505n 0 62000n 0
-+                    62001.50n {vdd*0.30} 62001.75n {vdd*0.35} 62002.00n {vdd*0.40}
-+                    62002.25n {vdd*0.45} 62002.50n {vdd*0.50} 62002.75n {vdd*0.55}
-+                    62003.00n {vdd*0.60} 62003.25n {vdd*0.65} 62003.50n {vdd*0.70}
-+                    62003.75n {vdd*0.75} 62004.00n {vdd*0.80} 62004.25n {vdd*0.85}
-+                    62004.50n {vdd*0.90} 62005n {vdd} 62500n {vdd} 62505n 0 63000n 0
-+                    63001.50n {vdd*0.30} 63001.75n {vdd*0.35} 63002.00n {vdd*0.40}
-+                    63002.25n {vdd*0.45} 63002.50n {vdd*0.50} 63002.75n {vdd*0.55}
-+                    63003.00n {vdd*0.60} 63003.25n {vdd*0.65} 63003.50n {vdd*0.70}
-+                    63003.75n {vdd*0.75} 63004.00n {vdd*0.80} 63004.25n {vdd*0.85}
-+                    63004.50n {vdd*0.90} 63005n {vdd} 63500n {vdd} 63505n 0 64000n 0
-+                    64001.50n {vdd*0.30} 64001.75n {vdd*0.35} 64002.00n {vdd*0.40}
-+                    64002.25n {vdd*0.45} 64002.50n {vdd*0.50} 64002.75n {vdd*0.55}
-+                    64003.00n {vdd*0.60} 64003.25n {vdd*0.65} 64003.50n {vdd*0.70}
-+                    64003.75n {vdd*0.75} 64004.00n {vdd*0.80} 64004.25n {vdd*0.85}
-+                    64004.50n {vdd*0.90} 64005n {vdd} 64500n {vdd} 64505n 0 65000n 0
-+                    65001.50n {vdd*0.30} 65001.75n {vdd*0.35} 65002.00n {vdd*0.40}
-+                    65002.25n {vdd*0.45} 65002.50n {vdd*0.50} 65002.75n {vdd*0.55}
-+                    65003.00n {vdd*0.60} 65003.25n {vdd*0.65} 65003.50n {vdd*0.70}
-+                    65003.75n {vdd*0.75} 65004.00n {vdd*0.80} 65004.25n {vdd*0.85}
-+                    65004.50n {vdd*0.90} 65005n {vdd} 65500n {vdd} 65505n 0)
+Vclk     clk_drive  0 pulse(0 {vdd} 61u 5n 5n 495n 1u 5)
 Rclk     clk_drive  trim_clk 1k
 Vsdi     sdi_drive  0 pwl(0 0 60.5u 0 60.505u {vdd} 61.5u {vdd} 61.505u 0 62.5u 0 62.505u {vdd}
 +                     64.5u {vdd} 64.505u 0)
 Rsdi     sdi_drive  trim_sdi 1k
 Vload    load_drive 0 pwl(0 0 64.5u 0 64.505u {vdd} 65.5u {vdd} 65.505u 0)
 Rload    load_drive trim_load 1k
+
+
+* timestep guard
+* Every PWL corner is a breakpoint, after which ngspice takes short steps. The
+* corners span 1.5 to 12 ns into each rising and each falling clock edge, so
+* that the step stays below the flops' internal delays at every corner; a
+* longer step lets data race through a flop within one edge.
+Vstep    step 0 pwl(0 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0
++                    4.25n 0 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0 6.25n 0 6.5n 0 6.75n 0
++                    7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 8.25n 0 8.5n 0 8.75n 0 9n 0 9.25n 0 9.5n 0
++                    9.75n 0 10n 0 10.25n 0 10.5n 0 10.75n 0 11n 0 11.25n 0 11.5n 0 11.75n 0 12n 0
++                    501.5n 0 501.75n 0 502n 0 502.25n 0 502.5n 0 502.75n 0 503n 0 503.25n 0
++                    503.5n 0 503.75n 0 504n 0 504.25n 0 504.5n 0 504.75n 0 505n 0 505.25n 0
++                    505.5n 0 505.75n 0 506n 0 506.25n 0 506.5n 0 506.75n 0 507n 0 507.25n 0
++                    507.5n 0 507.75n 0 508n 0 508.25n 0 508.5n 0 508.75n 0 509n 0 509.25n 0
++                    509.5n 0 509.75n 0 510n 0 510.25n 0 510.5n 0 510.75n 0 511n 0 511.25n 0
++                    511.5n 0 511.75n 0 512n 0 1u 0) td=61u r=0
+Rstep    step 0 1meg
 
 * CTIA: reset rides the supply ramp, released at 70 us
 Vreset   reset_drive 0 pwl(0 0 10u {vdd} 70u {vdd} 70.005u 0)
