@@ -10,23 +10,23 @@ Xota   vdd vss vcm sense vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode 
 
 * integrating capacitor, 8 units of 1.25 pF
 XCint1 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ bottom plate (c1, met3) on vout, off the summing node
-XCint2 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCint3 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCint4 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCint5 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCint6 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCint7 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCint8 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XCint2 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint3 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint4 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint5 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint6 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint7 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint8 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
 
 * reset switch, closed while reset is high
 XMsn   x        vclose   vout vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 kOhm with its pair at ss, 1.62 V and -20 C
-XMsp   x        vclose_n vout vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp   x        vclose_n vout vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, so both halves conduct at 0.8 V at ss
 
 * switch drivers
-XMd1n  vclose_n reset    vss  vss sky130_fd_pr__nfet_01v8     W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd1p  vclose_n reset    vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2n  vclose   vclose_n vss  vss sky130_fd_pr__nfet_01v8     W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd2p  vclose   vclose_n vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1n  vclose_n reset    vss  vss sky130_fd_pr__nfet_01v8     W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives the switch gates only
+XMd1p  vclose_n reset    vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet width, balanced edges
+XMd2n  vclose   vclose_n vss  vss sky130_fd_pr__nfet_01v8     W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives the switch gates only
+XMd2p  vclose   vclose_n vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet width, balanced edges
 
 * parasitic and wire load estimates
 Cbottom  vout vss 150f  $ Cint bottom plate to substrate, 5,000 um2 of met3
