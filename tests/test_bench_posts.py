@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# test_bench_posts.py   ctia_stability and column post scripts
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FREQ = np.logspace(0, 8, 801)
+
+
+def run_post(module, folder):
+    done = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    printed = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done.returncode, printed
+
+
+# ----------------------------------------------------------------------------
+# ctia_stability
+# ----------------------------------------------------------------------------
+def two_pole_loop(dc_gain, pole1, pole2):
+    s = 2j * np.pi * FREQ
+    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def write_phase(folder, phase, gain, output_impedance=1e3, load_admittance=1e-7):
+    den = 1 + gain + output_impedance * load_admittance
+    runs = {"v": (1 / den, load_admittance / den),
+            "i": (-output_impedance / den, 1 - load_admittance * output_impedance / den)}
+    for kind, (voltage, current) in runs.items():
+        columns = [FREQ, voltage.real, voltage.imag, -current.real, -current.imag]
+        rows = "\n".join(" ".join("%.12e" % value for value in row) for row in zip(*columns))
+        (folder / ("%s_%s.txt" % (phase, kind))).write_text(
+            " frequency v(sense) v(sense) i(vprobe) i(vprobe)\n" + rows + "\n")
+
+
+# about 90 deg at 1 MHz, and 51.9 deg at 7.86 kHz
+WIDE = two_pole_loop(1e4, 100.0, 1e12)
+NARROW = two_pole_loop(1e3, 10.0, 1e4)
+
+
+@pytest.mark.parametrize("reset, integrate, worst", [(WIDE, NARROW, 51.9), (NARROW, WIDE, 51.9)])
+def test_ctia_worse_phase_in_both_orders(tmp_path, reset, integrate, worst):
+    write_phase(tmp_path, "reset", reset)
+    write_phase(tmp_path, "integrate", integrate)
+    code, printed = run_post("benches.ctia_stability", tmp_path)
+    assert code == 0
+    assert float(printed["pm_deg"]) == pytest.approx(worst, abs=0.3)
+    assert {float(printed["pm_reset_deg"]), float(printed["pm_integrate_deg"])} != {worst}
+
+
+def test_ctia_missing_phase_fails(tmp_path):
+    write_phase(tmp_path, "reset", WIDE)
+    code, printed = run_post("benches.ctia_stability", tmp_path)
+    assert code != 0 and "pm_deg" not in printed
+
+
+# ----------------------------------------------------------------------------
+# column
+# ----------------------------------------------------------------------------
+NAMES = ["v(vout)", "v(vdd)", "v(bol_act)", "v(bol_blind)", "i(v.xbol.vblind)",
+         "v(xcolumn.code3)", "v(xcolumn.code2)", "v(xcolumn.code1)", "v(xcolumn.code0)"]
+
+
+def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, vout_start=0.8):
+    time = np.linspace(0, 125e-6, 12501)
+    vdd = np.full(time.size, 1.62)
+    bias = 0.5 * (1 - np.exp(-np.clip(time - settle + 5e-6, 0, None) / 0.5e-6))
+    bias[time < settle - 5e-6] = 0
+    integrating = np.clip(time - 70e-6, 0, None)
+    vout = np.where(time < 70e-6, vout_start, vout_start - residual * integrating / cint)
+    blind = np.full(time.size, 0.585e-6)
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    columns = [time, vout, vdd, vdd - bias, vdd - bias, blind] + [vdd * bit for bit in bits]
+    rows = "\n".join(" ".join("%.12e" % value for value in row) for row in zip(*columns))
+    (folder / "column.txt").write_text(" time " + " ".join(NAMES) + "\n" + rows + "\n")
+    (folder / "run.log").write_text("cint_farad = %.6e\n" % cint)
+
+
+def test_column_residual_and_startup(tmp_path):
+    # 8.6 nA on 11.3 pF against 1 % of 0.585 uA is +1.470 LSB
+    write_column(tmp_path)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code == 0
+    assert float(printed["residual_lsb"]) == pytest.approx(8.6e-9 / 5.85e-9, rel=1e-3)
+    assert float(printed["startup_us"]) == pytest.approx(15 + 0.5 * np.log(200), abs=0.05)
+    assert int(printed["code_read"]) == 11
+
+
+def test_column_residual_sign(tmp_path):
+    write_column(tmp_path, residual=-4.3e-9, vout_start=0.8)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code == 0
+    assert float(printed["residual_lsb"]) == pytest.approx(-4.3e-9 / 5.85e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"code": 7}, {"residual": 200e-9}, {"settle": 130e-6}])
+def test_column_refuses(tmp_path, change):
+    write_column(tmp_path, **change)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code != 0 and "residual_lsb" not in printed
+
+
+def test_column_missing_capacitance_fails(tmp_path):
+    write_column(tmp_path)
+    (tmp_path / "run.log").write_text("nothing here\n")
+    code, _ = run_post("benches.column", tmp_path)
+    assert code != 0
