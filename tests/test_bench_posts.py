@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from probes import two_pole_loop, write_probe_tables
+
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(0, 8, 801)
 
@@ -23,25 +25,14 @@ def run_post(module, folder):
 # ----------------------------------------------------------------------------
 # ctia_stability
 # ----------------------------------------------------------------------------
-def two_pole_loop(dc_gain, pole1, pole2):
-    s = 2j * np.pi * FREQ
-    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
-
-
 def write_phase(folder, phase, gain, output_impedance=1e3, load_admittance=1e-7):
-    den = 1 + gain + output_impedance * load_admittance
-    runs = {"v": (1 / den, load_admittance / den),
-            "i": (-output_impedance / den, 1 - load_admittance * output_impedance / den)}
-    for kind, (voltage, current) in runs.items():
-        columns = [FREQ, voltage.real, voltage.imag, -current.real, -current.imag]
-        rows = "\n".join(" ".join("%.12e" % value for value in row) for row in zip(*columns))
-        (folder / ("%s_%s.txt" % (phase, kind))).write_text(
-            " frequency v(sense) v(sense) i(vprobe) i(vprobe)\n" + rows + "\n")
+    paths = [folder / ("%s_%s.txt" % (phase, kind)) for kind in ("v", "i")]
+    write_probe_tables(paths, FREQ, gain, "v(sense)", "i(vprobe)", output_impedance, load_admittance)
 
 
 # about 90 deg at 1 MHz, and 51.9 deg at 7.86 kHz
-WIDE = two_pole_loop(1e4, 100.0, 1e12)
-NARROW = two_pole_loop(1e3, 10.0, 1e4)
+WIDE = two_pole_loop(FREQ, 1e4, 100.0, 1e12)
+NARROW = two_pole_loop(FREQ, 1e3, 10.0, 1e4)
 
 
 @pytest.mark.parametrize("reset, integrate, worst", [(WIDE, NARROW, 51.9), (NARROW, WIDE, 51.9)])

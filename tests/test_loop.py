@@ -5,21 +5,7 @@ import numpy as np
 import pytest
 
 from felsa.loop import phase_margin, return_ratio
-
-
-def two_pole_loop(freq, dc_gain, pole1, pole2):
-    s = 2j * np.pi * freq
-    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
-
-
-def probe_runs(forward, output_impedance, load_admittance):
-    # driver v_a = -A v_b - Zo i, load i + I = Yl v_b, probe v_b = v_a + V
-    den = 1 + forward + output_impedance * load_admittance
-    v1 = 1 / den
-    i1 = load_admittance / den
-    v2 = -output_impedance / den
-    i2 = -(load_admittance * output_impedance / den - 1)
-    return v1, i1, v2, i2
+from probes import probe_runs, two_pole_loop
 
 
 def test_return_ratio_recovers_loaded_loop_gain():

@@ -9,26 +9,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from probes import two_pole_loop, write_probe_tables
+
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(0, 7, 701)
 
 
-def two_pole_loop(dc_gain, pole1, pole2):
-    s = 2j * np.pi * FREQ
-    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+def two_pole(dc_gain, pole1, pole2):
+    return two_pole_loop(FREQ, dc_gain, pole1, pole2)
 
 
 def write_runs(folder, node, gain, output_impedance=2e3, load_admittance=1e-6):
-    # driver v_a = -T v_b - Zo i, load i + I = Yl v_b, probe v_b = v_a + V
-    den = 1 + gain + output_impedance * load_admittance
-    runs = {"voltage": (1 / den, load_admittance / den),
-            "current": (-output_impedance / den, 1 - load_admittance * output_impedance / den)}
-    for kind, (voltage, current) in runs.items():
-        # ngspice's branch current of the probe runs from load to driver
-        columns = [FREQ, voltage.real, voltage.imag, -current.real, -current.imag]
-        header = " frequency v(sense_%s) v(sense_%s) i(vprobe_%s) i(vprobe_%s)" % ((node,) * 4)
-        rows = "\n".join(" ".join("%.12e" % value for value in row) for row in zip(*columns))
-        (folder / ("loop_%s_%s.txt" % ("active" if node == "act" else node, kind))).write_text(header + "\n" + rows + "\n")
+    loop = "active" if node == "act" else node
+    paths = [folder / ("loop_%s_%s.txt" % (loop, kind)) for kind in ("voltage", "current")]
+    write_probe_tables(paths, FREQ, gain, "v(sense_%s)" % node, "i(vprobe_%s)" % node,
+                       output_impedance, load_admittance)
 
 
 def run_post(folder):
@@ -38,8 +33,8 @@ def run_post(folder):
 
 def test_margins_of_both_loops(tmp_path):
     # 51.9 deg at 7.86 kHz for the active loop, about 90 deg at 1 MHz for the blind one
-    write_runs(tmp_path, "act", two_pole_loop(1e3, 10.0, 1e4))
-    write_runs(tmp_path, "blind", two_pole_loop(1e4, 100.0, 1e12))
+    write_runs(tmp_path, "act", two_pole(1e3, 10.0, 1e4))
+    write_runs(tmp_path, "blind", two_pole(1e4, 100.0, 1e12))
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
@@ -50,11 +45,11 @@ def test_margins_of_both_loops(tmp_path):
 
 
 def test_missing_run_fails(tmp_path):
-    write_runs(tmp_path, "act", two_pole_loop(1e3, 10.0, 1e4))
+    write_runs(tmp_path, "act", two_pole(1e3, 10.0, 1e4))
     assert run_post(tmp_path).returncode != 0
 
 
 def test_positive_feedback_fails(tmp_path):
-    write_runs(tmp_path, "act", -two_pole_loop(1e3, 10.0, 1e4))
-    write_runs(tmp_path, "blind", two_pole_loop(1e4, 100.0, 1e12))
+    write_runs(tmp_path, "act", -two_pole(1e3, 10.0, 1e4))
+    write_runs(tmp_path, "blind", two_pole(1e4, 100.0, 1e12))
     assert run_post(tmp_path).returncode != 0
