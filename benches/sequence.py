@@ -30,6 +30,7 @@ STEP_MAX  = 0.2e-6
 
 RATIO     = 1 / 1.027
 CINT      = 10e-12
+SWING     = (0.35, 1.25)
 BLIND     = "v.xbol.vblind#branch"
 CODE_PINS = ["xcolumn.code%d" % bit for bit in range(4)]
 
@@ -208,6 +209,9 @@ def main():
     begin, end = integration(SLOTS - 1)
     moments = np.array(tester.time)
     inside = (moments >= begin) & (moments <= end)
+    swing = np.array(tester.data["vout"])[inside]
+    if swing.size == 0 or swing.min() < SWING[0] or swing.max() > SWING[1]:
+        raise BenchError("vout leaves %.2f to %.2f V in the last integration" % SWING)
     try:
         dv_dt = slope(moments, tester.data["vout"], begin, end)
         blind = float(np.mean(np.array(tester.data[BLIND])[inside]))
