@@ -55,9 +55,9 @@ Rreset  reset_drive ctia_reset 1k
 
 * timestep guard
 * External sources set no breakpoints, so every edge corner is a corner of
-* this PWL instead. Its dense corners across each rising clock edge keep the
-* step below the flops' clock-to-Q delay; a 1 ns step lets a new Q ripple
-* through the next flop within one edge.
+* this PWL instead. Its dense corners, 1.5 to 12 ns into both clock edges,
+* keep the step below the flops' internal delays; a 1 ns step lets data race
+* through a flop within one edge.
 Vstep   step 0 pwl({corners})
 Rstep   step 0 1meg
 
@@ -102,7 +102,7 @@ class Tester:
 
     # stimulus
     def corners(self):
-        """Breakpoints: every edge, the guard across rising clock edges, and the reads."""
+        """Breakpoints: every edge, the guard across both clock edges, and the reads."""
         times = {0.0}
         for edges in self.edges.values():
             for moment, _ in edges:
@@ -112,9 +112,8 @@ class Tester:
                 moment = slot_start(slot) + DATA + bit * CLOCK
                 times |= {moment, moment + EDGE}
             times |= set(integration(slot))
-        for moment, level in self.edges["vclk"]:
-            if level:
-                times |= {moment + 1.5e-9 + k * 0.25e-9 for k in range(13)}
+        for moment, _ in self.edges["vclk"]:
+            times |= {moment + 1.5e-9 + k * 0.25e-9 for k in range(43)}
         return " ".join("%.9e 0" % moment for moment in sorted(times))
 
     def supply(self, moment):

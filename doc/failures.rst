@@ -98,17 +98,18 @@ In ngspice the register loaded 0011 in place of 1011, and in the whole column
 it held code 0 in place of 8. With a 1 ns step across a 5 ns clock edge, one
 flop's new output and the next flop's capture fall in the same step, so data
 moved two places in one edge. Tighter tolerances and Gear integration did not
-help. The register check and the sequence bench put extra breakpoints every
-0.25 ns from 1.5 to 4.5 ns into each rising clock edge, and the sequence bench
+help. The register check put extra breakpoints every 0.25 ns from 1.5 to
+4.5 ns into each rising clock edge, as did the sequence bench at first, and
+the sequence bench
 checks the code pins in every slot, which catches the failure when the
 breakpoints are removed.
 
 The column bench at ss (1.62 V, -20 C) then loaded code 7 in place of 11. At
 the falling clock edge before the load edge, 2 ns steps let data race through
 the flops, so the shift register moved one place while trim_load rose. The
-column bench now puts breakpoints every 0.25 ns from 1.5 to 12 ns into both
-edges of every clock period, and loads code 11 at tt, ss and ff. The sequence
-bench runs at tt only, where its rising-edge breakpoints were enough.
+column bench and the sequence bench now put breakpoints every 0.25 ns from
+1.5 to 12 ns into both edges of every clock period, and the column bench loads
+code 11 at tt, ss and ff.
 
 3.2 Shared-library runs without the start-up file
 -------------------------------------------------

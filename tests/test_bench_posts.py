@@ -42,7 +42,9 @@ def test_ctia_worse_phase_in_both_orders(tmp_path, reset, integrate, worst):
     code, printed = run_post("benches.ctia_stability", tmp_path)
     assert code == 0
     assert float(printed["pm_deg"]) == pytest.approx(worst, abs=0.3)
-    assert {float(printed["pm_reset_deg"]), float(printed["pm_integrate_deg"])} != {worst}
+    margins = sorted([float(printed["pm_reset_deg"]), float(printed["pm_integrate_deg"])])
+    assert margins[0] == pytest.approx(worst, abs=0.3)
+    assert margins[1] == pytest.approx(90, abs=0.5)
 
 
 def test_ctia_missing_phase_fails(tmp_path):
@@ -84,7 +86,7 @@ def test_column_residual_and_startup(tmp_path):
 
 
 def test_column_residual_sign(tmp_path):
-    write_column(tmp_path, residual=-4.3e-9, vout_start=0.8)
+    write_column(tmp_path, residual=-4.3e-9)
     code, printed = run_post("benches.column", tmp_path)
     assert code == 0
     assert float(printed["residual_lsb"]) == pytest.approx(-4.3e-9 / 5.85e-9, rel=1e-3)

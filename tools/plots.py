@@ -13,7 +13,7 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from felsa.loop import return_ratio  # noqa: E402
+from benches.loops import loop_gain  # noqa: E402
 from felsa.wrdata import read_table  # noqa: E402
 
 SIZE = (6.0, 3.4)
@@ -58,13 +58,8 @@ def loops(spec, out, source):
     fig, (magnitude, phase) = plot.subplots(2, 1, figsize=(6.0, 4.4), dpi=DPI, sharex=True)
     magnitude.set_title("Bias-loop gain, tt", fontsize=10)
     for temp in (-20, 80):
-        for loop, node in (("active", "act"), ("blind", "blind")):
-            folder = spec / "loops" / ("tt_temp_%d" % temp)
-            runs = [read_table(folder / ("loop_%s_%s.txt" % (loop, kind)),
-                               ["v(sense_%s)" % node, "i(vprobe_%s)" % node]) for kind in ("voltage", "current")]
-            v, i = "v(sense_%s)" % node, "i(vprobe_%s)" % node
-            gain = return_ratio(runs[0][v], -runs[0][i], runs[1][v], -runs[1][i])
-            freq = runs[0]["frequency"].real
+        for loop in ("active", "blind"):
+            freq, gain = loop_gain(spec / "loops" / ("tt_temp_%d" % temp), loop)
             label = "%s, %d C" % (loop, temp)
             magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
             phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=label)
