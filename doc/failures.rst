@@ -98,11 +98,10 @@ In ngspice the register loaded 0011 in place of 1011, and in the whole column
 it held code 0 in place of 8. With a 1 ns step across a 5 ns clock edge, one
 flop's new output and the next flop's capture fall in the same step, so data
 moved two places in one edge. Tighter tolerances and Gear integration did not
-help. The register check put extra breakpoints every 0.25 ns from 1.5 to
-4.5 ns into each rising clock edge, as did the sequence bench at first, and
-the sequence bench
-checks the code pins in every slot, which catches the failure when the
-breakpoints are removed.
+help. The register check puts extra breakpoints every 0.25 ns from 1.5 to
+4.5 ns into each rising clock edge, as the sequence bench first did. The
+sequence bench also checks the code pins in every slot, which catches the
+failure when the breakpoints are removed.
 
 The column bench at ss (1.62 V, -20 C) then loaded code 7 in place of 11. At
 the falling clock edge before the load edge, 2 ns steps let data race through
