@@ -3,15 +3,26 @@
 * ---------------------------------------------------------------------------
 .subckt trim_dac vdd vss gate cascode x code3 code2 code1 code0
 
-* legs, 2/7 mirror unit and 2/1 cascode unit
-XMleg3  bott3 gate    vss   vss sky130_fd_pr__nfet_01v8 W=16 L=7 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9   $ 8 units, one finger each
-XMcas3  leg3  cascode bott3 vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9  $ 8 cascode units
-XMleg2  bott2 gate    vss   vss sky130_fd_pr__nfet_01v8 W=8  L=7 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74  $ 4 units
-XMcas2  leg2  cascode bott2 vss sky130_fd_pr__nfet_01v8 W=8  L=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74  $ 4 cascode units
-XMleg1  bott1 gate    vss   vss sky130_fd_pr__nfet_01v8 W=4  L=7 nf=2 ad=0.58 as=1.16 pd=4.58  ps=9.16  $ 2 units
-XMcas1  leg1  cascode bott1 vss sky130_fd_pr__nfet_01v8 W=4  L=1 nf=2 ad=0.58 as=1.16 pd=4.58  ps=9.16  $ 2 cascode units
-XMleg0  bott0 gate    vss   vss sky130_fd_pr__nfet_01v8 W=2  L=7 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1 unit
-XMcas0  leg0  cascode bott0 vss sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1 cascode unit
+* legs of separate 2/7 mirror units, as drawn and extracted, and 2/1 cascodes
+XMleg3_1   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 mirror units, one instance each
+XMleg3_2   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMleg3_3   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMleg3_4   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMleg3_5   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMleg3_6   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMleg3_7   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMleg3_8   bott3 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg3_1
+XMcas3     leg3  cascode bott3 vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9  $ 8 cascode units
+XMleg2_1   bott2 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 mirror units
+XMleg2_2   bott2 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg2_1
+XMleg2_3   bott2 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg2_1
+XMleg2_4   bott2 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg2_1
+XMcas2     leg2  cascode bott2 vss sky130_fd_pr__nfet_01v8 W=8  L=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74  $ 4 cascode units
+XMleg1_1   bott1 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 mirror units
+XMleg1_2   bott1 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMleg1_1
+XMcas1     leg1  cascode bott1 vss sky130_fd_pr__nfet_01v8 W=4  L=1 nf=2 ad=0.58 as=1.16 pd=4.58  ps=9.16  $ 2 cascode units
+XMleg0     bott0 gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 mirror unit
+XMcas0     leg0  cascode bott0 vss sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1 cascode unit
 
 * steering switches
 XMon3   x     code3   leg3  vss sky130_fd_pr__nfet_01v8 W=1  L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L=0.5 for low leakage at 80 C
