@@ -1,6 +1,6 @@
-Felsa column, power-up and code 11 loaded through the register
+Felsa column, power-up and code 11 loaded through the register, then its neighbour
 * ---------------------------------------------------------------------------
-* column.sp   whole column from power-up, offset bolometer at code 11
+* column.sp   whole column at code 11 and one code toward vcm
 * ---------------------------------------------------------------------------
 .include environment.spice
 .include ../cells/felsa_column.spice
@@ -11,13 +11,15 @@ Xbol     vdd bol_act bol_blind felsa_bolometers ratio={1/1.03}
 Cout     vout     0 1p
 Csdo     trim_sdo 0 5f
 
-* register: reset, shift 1011 MSB first, load on the fifth edge
+* register: reset, shift the code MSB first, load on the fifth edge
+.param bit3=1 bit2=0 bit1=1 bit0=1
 Vrst     rst_drive  0 pwl(0 0 12u 0 12.005u {vdd})
 Rrst     rst_drive  trim_rst_n 1k
 Vclk     clk_drive  0 pulse(0 {vdd} 61u 5n 5n 495n 1u 5)
 Rclk     clk_drive  trim_clk 1k
-Vsdi     sdi_drive  0 pwl(0 0 60.5u 0 60.505u {vdd} 61.5u {vdd} 61.505u 0 62.5u 0 62.505u {vdd}
-+                     64.5u {vdd} 64.505u 0)
+Vsdi     sdi_drive  0 pwl(0 0 60.5u 0 60.505u {vdd*bit3} 61.5u {vdd*bit3} 61.505u {vdd*bit2}
++                     62.5u {vdd*bit2} 62.505u {vdd*bit1} 63.5u {vdd*bit1} 63.505u {vdd*bit0}
++                     64.5u {vdd*bit0} 64.505u 0)
 Rsdi     sdi_drive  trim_sdi 1k
 Vload    load_drive 0 pwl(0 0 64.5u 0 64.505u {vdd} 65.5u {vdd} 65.505u 0)
 Rload    load_drive trim_load 1k
@@ -67,5 +69,26 @@ let cint8 = @c.xcolumn.xctia.xcint8.c1[capacitance]
 let cint = cint1 + cint2 + cint3 + cint4 + cint5 + cint6 + cint7 + cint8
 echo "cint_farad = $&cint"
 wrdata column.txt v(vout) v(vdd) v(bol_act) v(bol_blind) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
+
+* neighbour toward vcm
+* Code 12 where code 11's run fell and code 10 where it rose, so the second
+* run needs at most one LSB of swing. The post script checks the step of the
+* two integrations against 0.01 i_b t / Cint.
+meas tran kept_begin_v find v(vout) at=72u
+meas tran kept_end_v find v(vout) at=118u
+if kept_begin_v > kept_end_v
+  alterparam bit3 = 1
+  alterparam bit2 = 1
+  alterparam bit1 = 0
+  alterparam bit0 = 0
+else
+  alterparam bit3 = 1
+  alterparam bit2 = 0
+  alterparam bit1 = 1
+  alterparam bit0 = 0
+end
+reset
+tran 20n 125u
+wrdata step.txt v(vout) v(vdd) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sequence.py   production trim through the register in one transient
+# sequence.py   production trim and step check through the register
 # ----------------------------------------------------------------------------
 import bisect
 import sys
@@ -10,6 +10,7 @@ import numpy as np
 from felsa.deck import BenchError, compose, signoff_environment, startup
 from felsa.search import Search, residual_lsb
 from felsa.shared import Simulator
+from felsa.step import neighbour, step_ratio
 from felsa.transient import slope
 
 # timing, seconds
@@ -24,15 +25,16 @@ LOAD      = CLOCK
 RESET     = 5e-6
 INTEGRATE = 50e-6
 SLOT      = SHIFT + LOAD + RESET + INTEGRATE
-SLOTS     = 7
+SLOTS     = 8
+KEPT      = SLOTS - 2
 SETTLE    = 1e-6
 STEP_MAX  = 0.2e-6
 
 RATIO     = 1 / 1.027
-CINT      = 10e-12
 SWING     = (0.35, 1.25)
 BLIND     = "v.xbol.vblind#branch"
 CODE_PINS = ["xcolumn.code%d" % bit for bit in range(4)]
+CINT      = " + ".join("@c.xcolumn.xctia.xcint%d.c1[capacitance]" % unit for unit in range(1, 9))
 
 CIRCUIT = """
 * references, bolometers and loads
@@ -80,13 +82,15 @@ def integration(slot):
 
 class Tester:
     """Drives the register and CTIA, and makes each decision from vout as
-    soon as its integration has been simulated."""
+    soon as its integration has been simulated. The search's slots are
+    followed by the kept code's slot and one at its neighbour toward vcm."""
 
     def __init__(self, vdd):
         self.vdd = vdd
         self.search = Search()
         self.codes = []
         self.trials = []
+        self.falls = []
         self.sdi = []
         self.time = []
         self.data = {}
@@ -163,17 +167,25 @@ class Tester:
         if held != self.codes[slot]:
             raise BenchError("the register holds code %d in slot %d, not %d" % (held, slot + 1, self.codes[slot]))
 
+    def fall(self, slot):
+        begin, end = integration(slot)
+        return self.read("vout", begin) - self.read("vout", end)
+
     def next_code(self):
         slot = len(self.codes)
         if slot:
             self.check_code(slot - 1)
-            begin, end = integration(slot - 1)
-            fall = self.read("vout", begin) - self.read("vout", end)
+            self.falls.append(self.fall(slot - 1))
             if self.trials[-1]:
-                self.search.record(fall)
+                self.search.record(self.falls[-1])
         trial = self.search.trial
         self.trials.append(trial is not None)
-        self.codes.append(self.search.kept if trial is None else trial)
+        if slot == SLOTS - 1:
+            if trial is not None:
+                raise BenchError("the search is still running in the last slot")
+            self.codes.append(neighbour(self.search.kept, self.falls[KEPT]))
+        else:
+            self.codes.append(self.search.kept if trial is None else trial)
 
 
 def main():
@@ -201,33 +213,69 @@ def main():
     if len(tester.codes) != SLOTS:
         raise BenchError("the tester loaded %d codes in %d slots" % (len(tester.codes), SLOTS))
     tester.check_code(SLOTS - 1)
-    if tester.search.kept is None or tester.codes[-1] != tester.search.kept:
+    if tester.search.kept is None or tester.codes[KEPT] != tester.search.kept:
         raise BenchError("the search ended without a kept code")
+    cint = simulator.value(CINT)
+    if not 5e-12 < cint < 20e-12:
+        raise BenchError("Cint of %.3g F is not near 10 pF" % cint)
 
-    # residual of the kept code, with Cint at its nominal 10 pF
-    begin, end = integration(SLOTS - 1)
-    moments = np.array(tester.time)
-    inside = (moments >= begin) & (moments <= end)
-    swing = np.array(tester.data["vout"])[inside]
-    if swing.size == 0 or swing.min() < SWING[0] or swing.max() > SWING[1]:
-        raise BenchError("vout leaves %.2f to %.2f V in the last integration" % SWING)
-    try:
-        dv_dt = slope(moments, tester.data["vout"], begin, end)
-        blind = float(np.mean(np.array(tester.data[BLIND])[inside]))
-        lsb = residual_lsb(-CINT * dv_dt, blind)
-    except (KeyError, ValueError) as error:
-        raise BenchError("no residual from the last integration: %s" % error) from error
+    # A flat or scaled vout must print a failing step ratio before the
+    # residual's guards can stop the bench, because a planted fault that
+    # crashes the bench is not caught.
+    step = step_figures(tester, cint)
+    print("step_ratio = %.4f" % step["ratio"])
+    print("neighbour_code = %d" % tester.codes[-1])
+    print("kept_fall_mv = %.3f" % (1e3 * step["falls"][0]))
+    print("neighbour_fall_mv = %.3f" % (1e3 * step["falls"][1]))
 
+    residual = residual_figures(tester, cint)
     for k, (code, fall, keep) in enumerate(tester.search.decisions):
         print("step%d_code = %d" % (k + 1, code))
         print("step%d_fall_mv = %.3f" % (k + 1, 1e3 * fall))
         print("step%d_kept = %d" % (k + 1, keep))
     print("code = %d" % tester.search.kept)
-    print("residual_lsb = %.4f" % lsb)
-    print("residual_na = %.4f" % (-1e9 * CINT * dv_dt))
-    print("blind_ua = %.4f" % (1e6 * blind))
+    print("residual_lsb = %.4f" % residual["lsb"])
+    print("residual_na = %.4f" % (1e9 * residual["current"]))
+    print("blind_ua = %.4f" % (1e6 * residual["blind"]))
+    print("cint_pf = %.4f" % (1e12 * cint))
     print("run_s = %.0f" % seconds)
 
+
+def blind_current(tester, slot):
+    begin, end = integration(slot)
+    moments = np.array(tester.time)
+    inside = (moments >= begin) & (moments <= end)
+    if not inside.any():
+        raise BenchError("no points in the integration of slot %d" % (slot + 1))
+    return float(np.mean(np.array(tester.data[BLIND])[inside]))
+
+
+def step_figures(tester, cint):
+    """Step from the kept code's integration to its neighbour's."""
+    begin, end = integration(KEPT)
+    try:
+        blind = np.mean([blind_current(tester, slot) for slot in (KEPT, SLOTS - 1)])
+        falls = [tester.falls[KEPT], tester.fall(SLOTS - 1)]
+        ratio = step_ratio(tester.codes[KEPT], falls[0], tester.codes[-1], falls[1], blind, cint, end - begin)
+    except (IndexError, KeyError, ValueError) as error:
+        raise BenchError("no step from the last two integrations: %s" % error) from error
+    return {"ratio": ratio, "falls": falls}
+
+
+def residual_figures(tester, cint):
+    """Residual of the kept code from its integration slope."""
+    begin, end = integration(KEPT)
+    moments = np.array(tester.time)
+    swing = np.array(tester.data["vout"])[(moments >= begin) & (moments <= end)]
+    if swing.size == 0 or swing.min() < SWING[0] or swing.max() > SWING[1]:
+        raise BenchError("vout leaves %.2f to %.2f V at the kept code" % SWING)
+    try:
+        current = -cint * slope(moments, tester.data["vout"], begin, end)
+        blind = blind_current(tester, KEPT)
+        lsb = residual_lsb(current, blind)
+    except (KeyError, ValueError) as error:
+        raise BenchError("no residual from the kept code's integration: %s" % error) from error
+    return {"lsb": lsb, "current": current, "blind": blind}
 
 if __name__ == "__main__":
     try:

@@ -2,6 +2,7 @@
 # shared.py   ngspice shared library driven from Python
 # ----------------------------------------------------------------------------
 import ctypes
+import re
 import threading
 import time
 
@@ -99,6 +100,14 @@ class Simulator:
         if self._library.ngSpice_Command(text.encode()) != 0:
             raise BenchError("ngspice refused the command %r" % text)
 
+    def value(self, expression):
+        """Real value of an ngspice expression in the current plot, such as a
+        device parameter after the run."""
+        self.command("let felsa_value = %s" % expression)
+        first = len(self.output)
+        self.command("echo felsa_value = $&felsa_value")
+        return echoed(self.output[first:], "felsa_value")
+
     def run(self, deck, log, startup=(), minutes=30):
         """Load the deck, run its .tran in the background and wait for it."""
         start = time.monotonic()
@@ -126,3 +135,16 @@ class Simulator:
         found = errors("\n".join(self.output))
         if found or self.exited not in (None, 0):
             raise BenchError("ngspice failed: %s; see %s" % ("; ".join(found[:3]) or "exit %s" % self.exited, log))
+
+
+def echoed(lines, name):
+    """The number that ngspice echoed as 'name = value' in lines."""
+    text = "\n".join(lines)
+    found = errors(text)
+    values = re.findall(r"^\s*%s = (\S+)\s*$" % re.escape(name), text, re.M)
+    if found or len(values) != 1:
+        raise BenchError("ngspice gave no single %s: %s" % (name, "; ".join(found) or text.strip()[-200:]))
+    try:
+        return float(values[0])
+    except ValueError as error:
+        raise BenchError("ngspice gave %s = %s, not a number" % (name, values[0])) from error

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
-# wrdata.py   reader for ngspice wrdata tables
+# wrdata.py   readers for ngspice tables and echoed values
 # ----------------------------------------------------------------------------
+import math
+import re
+
 import numpy as np
 
 
@@ -40,3 +43,21 @@ def read_table(path, names):
     if missing:
         raise ValueError("%s lacks %s" % (path, ", ".join(missing)))
     return vectors
+
+
+def read_echoed(path, name):
+    """Value of the last 'name = value' line of a run log."""
+    try:
+        with open(path) as handle:
+            values = re.findall(r"^%s = (\S*)\s*$" % re.escape(name), handle.read(), re.M)
+    except OSError as error:
+        raise ValueError("cannot read %s: %s" % (path, error)) from error
+    if not values:
+        raise ValueError("%s has no %s" % (path, name))
+    try:
+        value = float(values[-1])
+    except ValueError as error:
+        raise ValueError("%s gives %s = %r, not a number" % (path, name, values[-1])) from error
+    if not math.isfinite(value):
+        raise ValueError("%s gives %s = %s" % (path, name, values[-1]))
+    return value

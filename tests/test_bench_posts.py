@@ -58,20 +58,39 @@ def test_ctia_missing_phase_fails(tmp_path):
 # ----------------------------------------------------------------------------
 NAMES = ["v(vout)", "v(vdd)", "v(bol_act)", "v(bol_blind)", "i(v.xbol.vblind)",
          "v(xcolumn.code3)", "v(xcolumn.code2)", "v(xcolumn.code1)", "v(xcolumn.code0)"]
+STEP_NAMES = ["v(vout)", "v(vdd)", "i(v.xbol.vblind)",
+              "v(xcolumn.code3)", "v(xcolumn.code2)", "v(xcolumn.code1)", "v(xcolumn.code0)"]
+BLIND = 0.585e-6
 
 
-def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, vout_start=0.8):
+def write_table(path, names, columns):
+    rows = "\n".join(" ".join("%.12e" % value for value in row) for row in zip(*columns))
+    path.write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+
+
+def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, vout_start=0.8,
+                 other=None, step=1.0, scale=1.0):
+    """Both runs of the column bench. The neighbour's residual differs from
+    the kept code's by step LSB toward vcm, and scale multiplies every vout
+    slope, as a Cint smaller than its kit capacitors would."""
     time = np.linspace(0, 125e-6, 12501)
     vdd = np.full(time.size, 1.62)
     bias = 0.5 * (1 - np.exp(-np.clip(time - settle + 5e-6, 0, None) / 0.5e-6))
     bias[time < settle - 5e-6] = 0
     integrating = np.clip(time - 70e-6, 0, None)
-    vout = np.where(time < 70e-6, vout_start, vout_start - residual * integrating / cint)
-    blind = np.full(time.size, 0.585e-6)
-    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    columns = [time, vout, vdd, vdd - bias, vdd - bias, blind] + [vdd * bit for bit in bits]
-    rows = "\n".join(" ".join("%.12e" % value for value in row) for row in zip(*columns))
-    (folder / "column.txt").write_text(" time " + " ".join(NAMES) + "\n" + rows + "\n")
+    blind = np.full(time.size, BLIND)
+
+    def vout(current):
+        return np.where(time < 70e-6, vout_start, vout_start - scale * current * integrating / cint)
+
+    def pins(held):
+        return [vdd * ((held >> bit) & 1) for bit in (3, 2, 1, 0)]
+
+    if other is None:
+        other = code + 1 if residual > 0 else code - 1
+    second = residual - (other - code) * step * 0.01 * BLIND
+    write_table(folder / "column.txt", NAMES, [time, vout(residual), vdd, vdd - bias, vdd - bias, blind] + pins(code))
+    write_table(folder / "step.txt", STEP_NAMES, [time, vout(second), vdd, blind] + pins(other))
     (folder / "run.log").write_text("cint_farad = %.6e\n" % cint)
 
 
@@ -92,7 +111,37 @@ def test_column_residual_sign(tmp_path):
     assert float(printed["residual_lsb"]) == pytest.approx(-4.3e-9 / 5.85e-9, rel=1e-3)
 
 
-@pytest.mark.parametrize("change", [{"code": 7}, {"residual": 200e-9}, {"settle": 130e-6}])
+@pytest.mark.parametrize("residual, other", [(2.0e-9, 12), (-2.0e-9, 10)])
+@pytest.mark.parametrize("step", [1.0, 1.25])
+def test_column_step_both_ways(tmp_path, residual, other, step):
+    write_column(tmp_path, residual=residual, step=step)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code == 0
+    assert int(printed["neighbour_code"]) == other
+    assert float(printed["step_ratio"]) == pytest.approx(step, rel=2e-3)
+    # 2 nA over 46 us on 11.3 pF
+    assert float(printed["kept_fall_mv"]) == pytest.approx(1e3 * residual * 46e-6 / 11.3e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("scale, ratio", [(0.0, 0.0), (2.0, 2.0), (0.5, 0.5)])
+def test_column_flat_or_scaled_vout_prints_a_failing_step(tmp_path, scale, ratio):
+    # a CTIA stuck in reset, or a Cint off by a factor of 2, must print a figure
+    write_column(tmp_path, residual=1.0e-9, scale=scale)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code == 0
+    assert float(printed["step_ratio"]) == pytest.approx(ratio, abs=2e-3)
+    assert float(printed["residual_lsb"]) == pytest.approx(scale * 1.0e-9 / 5.85e-9, abs=1e-3)
+
+
+def test_column_flat_vout_steps_down(tmp_path):
+    write_column(tmp_path, residual=0.0, scale=0.0, other=10)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code == 0
+    assert float(printed["step_ratio"]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [{"code": 7}, {"residual": 200e-9}, {"settle": 130e-6},
+                                    {"residual": 2e-9, "other": 10}, {"other": 13}, {"other": 11}])
 def test_column_refuses(tmp_path, change):
     write_column(tmp_path, **change)
     code, printed = run_post("benches.column", tmp_path)
@@ -104,3 +153,16 @@ def test_column_missing_capacitance_fails(tmp_path):
     (tmp_path / "run.log").write_text("nothing here\n")
     code, _ = run_post("benches.column", tmp_path)
     assert code != 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_column_damaged_second_run_fails(tmp_path, damage):
+    write_column(tmp_path)
+    if damage == "missing":
+        (tmp_path / "step.txt").unlink()
+    else:
+        text = (tmp_path / "step.txt").read_text().split("\n")
+        text[40] = text[40].replace("e-", "x-", 1)
+        (tmp_path / "step.txt").write_text("\n".join(text))
+    code, printed = run_post("benches.column", tmp_path)
+    assert code != 0 and "step_ratio" not in printed
