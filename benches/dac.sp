@@ -19,21 +19,28 @@ Xcode   code3 code2 code1 code0 code_sources
 Xcolumn vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset x_core x_ctia
 +       code3 code2 code1 code0 vout column_op
 
+* The code sources are altered in place, never through alterparam and reset,
+* because a reset parses the whole netlist again, which takes longer than
+* the sixteen operating points on the extracted core.
 .control
 set wr_singlescale
 set wr_vecnames
 unset appendwrite
+let supply = @v.xref.vsupply[dc]
 let step = 0
 while step < 16
   let b3 = floor(step/8)
   let b2 = floor(step/4) - 2*b3
   let b1 = floor(step/2) - 4*b3 - 2*b2
   let b0 = step - 8*b3 - 4*b2 - 2*b1
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  reset
+  let level3 = supply*b3
+  let level2 = supply*b2
+  let level1 = supply*b1
+  let level0 = supply*b0
+  alter v.xcode.vcode3 dc = $&level3
+  alter v.xcode.vcode2 dc = $&level2
+  alter v.xcode.vcode1 dc = $&level1
+  alter v.xcode.vcode0 dc = $&level0
   op
   let code = step
   wrdata dac.txt code v(vdd) v(code3) v(code2) v(code1) v(code0)

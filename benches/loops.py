@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# loops.py   phase margin of both bias loops from the probe runs
+# loops.py   phase margin and OTA headroom of both bias loops
 # ----------------------------------------------------------------------------
 import os
 import sys
 
-from felsa.loop import phase_margin, return_ratio
-from felsa.wrdata import read_table
+from felsa.loop import headroom, phase_margin, return_ratio
+from felsa.wrdata import read_echoed, read_table
 
 
 NODES = {"active": "act", "blind": "blind"}
@@ -25,6 +25,13 @@ def loop_gain(folder, loop):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    log = os.path.join(folder, "run.log")
+    nets = {name: read_echoed(log, name) for name in
+            ["%s_%s_v" % (net, loop) for loop in ("active", "blind") for net in ("tail", "mirror", "gate")]}
+    for loop in ("active", "blind"):
+        tail = nets["tail_%s_v" % loop]
+        print("headroom_diode_%s_v = %.5g" % (loop, headroom(nets["mirror_%s_v" % loop], tail)))
+        print("headroom_output_%s_v = %.5g" % (loop, headroom(nets["gate_%s_v" % loop], tail)))
     for loop in ("active", "blind"):
         margin, crossing = phase_margin(*loop_gain(folder, loop))
         print("pm_%s_deg = %.4g" % (loop, margin))

@@ -32,16 +32,22 @@ Iprobe_blind sense_blind 0         dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* headroom of each OTA's input pair, drain-source less saturation voltage
+* OTA nets for the headroom margins
+* Read by name, because an extracted netlist keeps no @m device parameters.
+* The post script takes drain-source less a fixed saturation allowance.
 op
-let diode_active  = @m.xcore.xactive.xota.xminp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xactive.xota.xminp.msky130_fd_pr__nfet_01v8[vdsat]
-let output_active = @m.xcore.xactive.xota.xminn.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xactive.xota.xminn.msky130_fd_pr__nfet_01v8[vdsat]
-let diode_blind   = @m.xcore.xblind.xota.xminp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xblind.xota.xminp.msky130_fd_pr__nfet_01v8[vdsat]
-let output_blind  = @m.xcore.xblind.xota.xminn.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xblind.xota.xminn.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_diode_active_v = $&diode_active"
-echo "headroom_output_active_v = $&output_active"
-echo "headroom_diode_blind_v = $&diode_blind"
-echo "headroom_output_blind_v = $&output_blind"
+let tail_active   = v(xcore.xactive.xota.tail)
+let mirror_active = v(xcore.xactive.xota.mirror)
+let gate_active   = v(xcore.xactive.gate)
+let tail_blind    = v(xcore.xblind.xota.tail)
+let mirror_blind  = v(xcore.xblind.xota.mirror)
+let gate_blind    = v(xcore.xblind.gate)
+echo "tail_active_v = $&tail_active"
+echo "mirror_active_v = $&mirror_active"
+echo "gate_active_v = $&gate_active"
+echo "tail_blind_v = $&tail_blind"
+echo "mirror_blind_v = $&mirror_blind"
+echo "gate_blind_v = $&gate_blind"
 
 * two probe runs for each loop
 alter @vprobe_act[acmag] = 1

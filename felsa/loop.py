@@ -1,7 +1,15 @@
 # ----------------------------------------------------------------------------
-# loop.py   loop gain and phase margin from two-run probe data
+# loop.py   loop gain, phase margin and OTA headroom
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
+
+# Stands in for the input pair's saturation voltage where only node voltages
+# are known. It lies above the kit's vdsat of the bias OTA pairs at every
+# corner and temperature (0.065 V at -20 C, 0.092 V at 80 C), so the margin
+# is never kinder than drain-source less vdsat.
+SATURATION = 0.1
 
 
 def return_ratio(v1, i1, v2, i2):
@@ -48,3 +56,11 @@ def phase_margin(freq, gain):
     crossing = 10 ** (x0 + share * (x1 - x0))
     phase_at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180 + phase_at_crossing, crossing
+
+
+def headroom(drain, source, allowance=SATURATION):
+    """Drain-source voltage of a saturated device less its allowance."""
+    for value, what in ((drain, "drain"), (source, "source")):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError("%s voltage is not a finite number: %r" % (what, value))
+    return drain - source - allowance

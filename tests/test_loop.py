@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_loop.py   return ratio and phase margin on loops with known answers
+# test_loop.py   return ratio, phase margin and headroom, known answers
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
-from felsa.loop import phase_margin, return_ratio
+from felsa.loop import headroom, phase_margin, return_ratio
 from probes import probe_runs, two_pole_loop
 
 
@@ -51,3 +53,15 @@ def test_phase_margin_rejects_bad_input():
         phase_margin(freq[:-1], two_pole_loop(freq, 1e3, 1.0, 10.0))
     with pytest.raises(ValueError):
         return_ratio([], [], [], [])
+
+
+def test_headroom_less_allowance():
+    assert headroom(1.2066, 0.5754) == pytest.approx(0.5312)
+    assert headroom(0.6929, 0.4478, allowance=0.0) == pytest.approx(0.2451)
+    assert headroom(0.4478, 0.6929) == pytest.approx(-0.3451)
+
+
+@pytest.mark.parametrize("drain, source", [(math.nan, 0.5), (1.0, math.inf), ("1.0", 0.5), (None, 0.5)])
+def test_headroom_refuses_garbled_voltages(drain, source):
+    with pytest.raises(ValueError):
+        headroom(drain, source)
