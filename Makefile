@@ -46,11 +46,14 @@ register-check: build/trim_register.spice
 # Column
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/felsa.toml
-REVIEW  := review/crossings.toml
-REVIEWS := loops dac ctia_stability ctia_linearity
+CONFIG    := signoff/felsa.toml
+REVIEW    := review/crossings.toml
+CROSSED   := loops dac ctia_stability ctia_linearity column
+COLD      := ss_cold,sf_cold,fs_cold,ff_cold_high,sf_cold_high,ss_passive_low
+HOT       := ff_hot_low,fs_hot_low,ss_hot,ff_passive_high
+DAC_SKEWS := sf_cold,fs_cold,fs_cold_high
 
-.PHONY: setup sequence signoff review
+.PHONY: setup sequence signoff crossings
 
 setup:
 	bash tools/setup.sh
@@ -62,11 +65,38 @@ sequence: netlist
 signoff: netlist
 	signoff run $(CONFIG)
 
-# design-review benches once at tt and at the sf crossing, failures recorded too
-review: netlist
-	mkdir -p build/review
-	for bench in $(REVIEWS); do \
-	  signoff sim $(REVIEW) $$bench --corner tt --at temp=-20 > build/review/$$bench.tt.log 2>&1; \
-	  signoff sim $(REVIEW) $$bench --corner sf_cold --at temp=-20 > build/review/$$bench.sf_cold.log 2>&1; \
-	  grep -h "^$$bench " build/review/$$bench.tt.log build/review/$$bench.sf_cold.log; \
-	done
+# crossings at their own temperature, then the trim DAC under mismatch at the
+# skewed sections; every figure and verdict is kept, failures too
+crossings: netlist
+	mkdir -p build/crossings
+	signoff sim $(REVIEW) $(CROSSED) --corner $(COLD) --at temp=-20 --samples 0 -j 4 \
+	  --out build/crossings/cold 2>&1 | tee build/crossings/cold.log
+	signoff sim $(REVIEW) $(CROSSED) --corner $(HOT) --at temp=80 --samples 0 -j 4 \
+	  --out build/crossings/hot 2>&1 | tee build/crossings/hot.log
+	signoff sim $(REVIEW) dac --corner $(DAC_SKEWS) --at temp=-20 --samples 20 -j 4 \
+	  --out build/crossings/dac_mismatch 2>&1 | tee build/crossings/dac_mismatch.log
+
+# ----------------------------------------------------------------------------
+# Skimming core layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout extract layout-plot
+
+layout: build/layout/skim_core.gds
+
+# Magic exits 0 after a Tcl error, so the GDS written last is the proof of a whole run
+build/layout/skim_core.gds: layout/skim_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/skim_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+
+extract: layout
+	signoff extract signoff/skim_core.toml skim_core
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png

@@ -10,8 +10,4 @@ Xota   vdd vss vbias sense gate ota_bias bias_ota
 * pass device
 XMpass drain gate bol bol sky130_fd_pr__pfet_01v8_lvt W=500 L=0.5 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1  $ W/L 1000, deep weak inversion
 
-* well and wire load estimates
-Cwire_gate gate vss 20f  $ OTA output to pass gate
-Cwell      bol  vss 80f  $ about 700 um2 of pass-device well
-
 .ends

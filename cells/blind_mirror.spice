@@ -212,8 +212,4 @@ XMout90   bottout in vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.5
 XMout91   bottout in vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMout1
 XMout92   bottout in vss vss sky130_fd_pr__nfet_01v8 W=2 L=7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMout1
 
-* wire load estimates
-Cwire_in  in      vss 40f  $ gate line across the array
-Cwire_cas cascode vss 40f  $ cascode line across the array
-
 .ends

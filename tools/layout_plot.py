@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# layout_plot.py   picture of a drawn cell for the datasheet
+# ----------------------------------------------------------------------------
+# Runs under the Python that carries the klayout module ($PYTHON_EXE).
+import argparse
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH = 900
+HIDDEN = {"areaid", "prBoundary", "boundary", "text", "pin", "label"}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Render a GDS cell to PNG.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("png")
+    args = parser.parse_args()
+
+    if not os.path.isfile(args.gds):
+        sys.exit("layout_plot: no GDS at %s" % args.gds)
+    pdk = os.environ.get("PDK_ROOT")
+    layers = os.path.join(pdk or "", "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if not os.path.isfile(layers):
+        sys.exit("layout_plot: no sky130A layer properties under PDK_ROOT")
+
+    layout = db.Layout()
+    layout.read(args.gds)
+    cell = layout.cell(args.cell)
+    if cell is None:
+        sys.exit("layout_plot: %s has no cell %s" % (args.gds, args.cell))
+    box = cell.dbbox()
+    if box.empty():
+        sys.exit("layout_plot: cell %s is empty" % args.cell)
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(args.gds, True)
+    view.load_layer_props(layers)
+    view.active_cellview().cell_name = args.cell
+    view.max_hier()
+
+    # text and marker layers clutter a small picture
+    for node in view.each_layer():
+        if any(word in node.source + node.name for word in HIDDEN):
+            node.visible = False
+
+    height = int(WIDTH * box.height() / box.width()) + 1
+    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
+    view.save_image(args.png, WIDTH, height)
+    print("layout_plot: %s, %.1f um x %.1f um = %.0f um2" % (
+        args.png, box.width(), box.height(), box.width() * box.height()))
+
+
+if __name__ == "__main__":
+    main()
