@@ -20,11 +20,15 @@ the plan before the circuits were drawn up.
 ===========
 
 The table below gives each finding, its failing case, its severity, the fix,
-and the bench and figure that cover it. The figures come from ``make review``
-on 2026-12-20 at commit c179c9f, on the schematic: at tt with 1.8 V and -20 C,
-and at the kit's sf section (fast NMOS, slow PMOS) with 1.62 V and -20 C,
-which is the worst headroom crossing. That crossing is not one of the CI
-corners, so its figures gate nothing.
+and the bench and figure that cover it. The figures come from the former
+``make review`` on 2026-12-20 at commit c179c9f, on the schematic: at tt with
+1.8 V and -20 C, and at the kit's sf section (fast NMOS, slow PMOS) with 1.62 V
+and -20 C, which is the worst headroom crossing. The R1 and R2 figures are
+those of the node-voltage probes of section 4, from the runs named there. That
+crossing is not one of the CI corners, so its figures gate nothing. The R3 fix
+has since become separate unit instances, for the reason given in section 1.3
+of the design failures record, and its figures at the crossings are in
+section 3.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +47,9 @@ corners, so its figures gate nothing.
      - serious
      - pfet_01v8_lvt loads of 400 um2.
      - loops: headroom_diode_active_v, headroom_diode_blind_v (drain-source
-       less saturation voltage)
-     - 0.565 V, 0.565 V
-     - 0.383 V, 0.383 V
+       less 0.1 V, from node voltages)
+     - 0.531 V, 0.531 V
+     - 0.348 V, 0.348 V
    * - R2
      - At sf and -20 C a moderate pass device leaves the output-side input
        transistor nothing.
@@ -53,8 +57,8 @@ corners, so its figures gate nothing.
      - Pass device of W/L 1,000 in deep weak inversion, input pair in
        moderate inversion.
      - loops: headroom_output_active_v, headroom_output_blind_v
-     - 0.389 V, 0.400 V
-     - 0.179 V, 0.194 V
+     - 0.356 V, 0.367 V
+     - 0.145 V, 0.159 V
    * - R3
      - Single-finger 1-unit and 2-unit legs fall in narrower model bins and
        give 0.25 LSB of systematic DNL.
@@ -126,10 +130,197 @@ corners, so its figures gate nothing.
      - not run: the core is not drawn yet
      - not run
 
-3. Runs not yet made
+3. Crossings
+============
+
+The shortest bench of each block was run once at every crossing of the
+specified ranges, each at its own temperature, with ``make crossings`` on
+2026-12-20 at commit c72492a (working tree with the bench changes of this
+record), on the schematic. The crossings are defined in review/crossings.toml.
+They are not CI corners, so their figures gate nothing, but every row of the
+benches that were run was met at every crossing.
+
+The table below gives the main figures at each crossing. The headroom is the
+least of the four input-pair margins of section 4, and the column figures are
+the residual at code 11 and the one-code step ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 9 13 8 9 13 7
+
+   * - Crossing
+     - Loop phase margin, active and blind (deg)
+     - Least headroom (V)
+     - DAC LSB (%) and DNL (LSB)
+     - CTIA phase margin (deg)
+     - CTIA line deviation (%)
+     - Column residual (LSB) and step ratio
+     - Rows met
+   * - ss, 1.62 V, -20 C
+     - 67.9, 77.5
+     - 0.236
+     - 1.0003, 0.0003
+     - 70.6
+     - 0.115
+     - -0.046, 0.999
+     - yes
+   * - sf, 1.62 V, -20 C
+     - 68.1, 77.7
+     - 0.145
+     - 1.0006, 0.0023
+     - 70.7
+     - 0.120
+     - -0.059, 0.999
+     - yes
+   * - fs, 1.62 V, -20 C
+     - 66.6, 76.3
+     - 0.495
+     - 1.0002, 0.0002
+     - 69.4
+     - 0.111
+     - -0.042, 0.999
+     - yes
+   * - ff, 1.62 V, 80 C
+     - 78.3, 79.3
+     - 0.476
+     - 1.0005, 0.0011
+     - 73.1
+     - 0.149
+     - -0.065, 0.999
+     - yes
+   * - fs, 1.62 V, 80 C
+     - 78.0, 79.1
+     - 0.570
+     - 1.0001, 0.0012
+     - 72.8
+     - 0.145
+     - -0.050, 0.998
+     - yes
+   * - ss, 1.62 V, 80 C
+     - 79.1, 80.2
+     - 0.313
+     - 1.0002, 0.0005
+     - 73.3
+     - 0.145
+     - -0.054, 0.998
+     - yes
+   * - ff, 1.98 V, -20 C
+     - 65.9, 76.3
+     - 0.472
+     - 1.0005, 0.0017
+     - 69.0
+     - 0.108
+     - -0.048, 1.000
+     - yes
+   * - sf, 1.98 V, -20 C
+     - 67.1, 77.4
+     - 0.218
+     - 1.0006, 0.0023
+     - 69.7
+     - 0.112
+     - -0.051, 1.000
+     - yes
+   * - ss, 1.62 V, -20 C, res and cap low
+     - 65.4, 76.1
+     - 0.236
+     - 1.0003, 0.0003
+     - 70.6
+     - 0.103
+     - -0.046, 0.999
+     - yes
+   * - ff, 1.98 V, 80 C, res and cap high
+     - 79.0, 80.1
+     - 0.554
+     - 1.0005, 0.0010
+     - 71.7
+     - 0.149
+     - -0.059, 0.999
+     - yes
+
+The trim DAC was also held under 20 fixed-seed mismatch samples at the skewed
+sections, with ``signoff sim review/crossings.toml dac --corner
+sf_cold,fs_cold,fs_cold_high --at temp=-20 --samples 20`` in the same target.
+The table below gives the range of the LSB and of the 1-unit leg over the
+samples, and the worst sample's DNL. Every sample met the specification's
+limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - LSB (%)
+     - Worst DNL (LSB)
+     - 1-unit leg (units)
+     - Monotonic samples
+   * - sf, 1.62 V, -20 C
+     - 0.991 to 1.013
+     - 0.266
+     - 0.949 to 1.042
+     - 20 of 20
+   * - fs, 1.62 V, -20 C
+     - 0.991 to 1.013
+     - 0.269
+     - 0.948 to 1.041
+     - 20 of 20
+   * - fs, 1.98 V, -20 C
+     - 0.991 to 1.013
+     - 0.269
+     - 0.948 to 1.041
+     - 20 of 20
+
+4. Loop probes
+==============
+
+The loops bench first read the R1 and R2 margins as drain-source voltage less
+the kit's vdsat, from @m device parameters. An extracted netlist renumbers its
+devices and keeps no such parameters, so the bench now reads the tail, the
+mirror (diode side) and the output (pass gate) of each bias OTA by net name,
+and takes the drain-source voltage less a fixed allowance of 0.1 V. The
+allowance lies above the kit's vdsat of these pairs at every corner and
+temperature run (0.065 V at -20 C and 0.092 V at 80 C), so the new margin is
+never kinder than the old one. Net names survive extraction where the layout
+labels them, and the core's layout must label all six.
+
+The table below compares both forms on the same working tree at commit
+c72492a, on the schematic, from ``signoff sim review/crossings.toml loops``
+at tt and at sf_cold, before and after the change. The new margins lie
+0.034 V below the old ones at -20 C and 0.008 to 0.010 V below at 80 C. They
+keep the same order and the same worst place, the output side at sf and
+-20 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin (V)
+     - tt, -20 C, old and new
+     - tt, 80 C, old and new
+     - sf, 1.62 V, -20 C, old and new
+     - sf, 1.62 V, 80 C, old and new
+   * - headroom_diode_active_v
+     - 0.565, 0.531
+     - 0.670, 0.662
+     - 0.383, 0.348
+     - 0.488, 0.478
+   * - headroom_output_active_v
+     - 0.389, 0.356
+     - 0.443, 0.435
+     - 0.179, 0.145
+     - 0.233, 0.224
+   * - headroom_diode_blind_v
+     - 0.565, 0.531
+     - 0.670, 0.662
+     - 0.383, 0.348
+     - 0.488, 0.478
+   * - headroom_output_blind_v
+     - 0.400, 0.367
+     - 0.456, 0.448
+     - 0.194, 0.159
+     - 0.251, 0.241
+
+5. Runs not yet made
 ====================
 
 The model bench (R5) and the drawn core's area (R10) wait for the model and
-the layout, which stand in the pending list. The other crossings that the
-architecture names (fs at both supply limits, slow and hot, fast and cold,
-passives at their opposite extreme) have not been run.
+the layout, which stand in the pending list. No crossing was run on an
+extracted netlist, and the supply, noise, residual, trim and sequence benches
+were not run at the crossings.

@@ -29,17 +29,45 @@ Without ngspice's hsa compatibility mode the bin is chosen by the total width
 and not by the finger width. Scratch decks now use the same start-up settings
 as the benches, with which every unit lies in one bin.
 
-1.3 Corner shift follows total width
-------------------------------------
+1.3 Corner shift and mismatch follow instance width
+---------------------------------------------------
 
-The kit scales its corner threshold shift by the total width of an instance,
-so legs written as N fingers of the 2 um unit still carry about 0.05 unit of
-fixed error at ss and ff and about 0.1 unit at sf and fs. The 1-unit leg is
-1.10 units at sf and -20 C, and the DNL there is 0.22 LSB against 0.3. The
-legs stay in the finger form that the architecture asks for, because N unit
-instances would raise the kit's mismatch by the same width factor. The effect
-is a property of the model, not of the drawn fingers, and is recorded here so
-that a rise in DNL at the skewed sections is read with it in mind.
+The kit scales both the corner threshold shift and the mismatch draw of an
+instance by its own width, through the factor 0.035 x 7 / W + 0.965 on the
+delvto of sky130_fd_pr__nfet_01v8 (W in um). Legs written as N fingers of the
+2 um unit were single instances of different widths, so each leg carried a
+different share of the corner shift. At the skewed sections this was a
+systematic leg error, and the 1-unit leg read 1.10 units at sf, 1.62 V and
+-20 C without mismatch.
+
+The mirror and the trim legs are now separate W = 2 um, L = 7 um unit
+instances, as they are drawn and extracted. Every unit carries the same shift,
+so the legs keep their ratios at every section. N unit instances draw N
+independent mismatches, whose sum has the same relative spread as one device
+of N times the area, only about 12 % wider because of the unit's own width
+factor (1.09 against 0.97 for a wide device).
+
+The table below compares both forms in the dac bench with 20 fixed-seed
+mismatch samples at sf, 1.62 V and -20 C, on the schematic, both run on
+2026-12-20. The finger form was run from a copy of commit 468a554 with
+``signoff sim review/crossings.toml dac --corner sf_cold --at temp=-20
+--samples 20``, and the unit form at commit c72492a by ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Legs
+     - Worst DNL (LSB)
+     - 1-unit leg (units)
+     - Samples over 0.3 LSB
+   * - N fingers in one instance
+     - 0.397
+     - 1.05 to 1.13
+     - 2 of 20
+   * - N unit instances
+     - 0.266
+     - 0.95 to 1.04
+     - none
 
 2. CTIA and bias generator
 ==========================
@@ -123,8 +151,8 @@ was off. The bench now replays that file's lines before loading its deck.
 The column bench first converted the vout slope to current with a nominal
 10 pF, but Cint is about 11.3 pF at the high-capacitance corner, which scales
 the residual by 13 %. The bench now sums the capacitance of Cint's eight kit
-capacitors at the corner. The sequence bench runs at tt only, where Cint is
-10.0 pF, and still uses the nominal value.
+capacitors at the corner. The sequence bench reads the same sum from the
+simulator after its transient, so it gives the right figure at any corner.
 
 3.4 Noise totals lost between plots
 -----------------------------------
@@ -132,3 +160,23 @@ capacitors at the corner. The sequence bench runs at tt only, where Cint is
 The noise bench kept its first total in a vector of the first noise plot,
 which the second analysis hid, so the figure could not be printed. The first
 total is now kept in a control variable.
+
+3.5 Dead CTIA read as a zero residual
+-------------------------------------
+
+The column bench loads code 11 against Ra = Rb / 1.03, where the ideal
+residual is zero, so a CTIA stuck in reset or a Cint off by a factor of 2 still
+met the column residual row. In the sequence bench a flat vout drops every bit
+and also reads zero. Both benches now integrate once more at the neighbouring
+code toward vcm and print the difference of the two integrations against
+0.01 i_b t / Cint as step_ratio, which a row of the project's own holds between
+0.7 and 1.4. The bench prints a failing ratio for a flat or scaled vout
+instead of stopping, because a fault that crashes the bench is not counted as
+caught.
+
+On 2026-12-20 at commit c72492a, on the schematic, the ratio read 0.999 at tt,
+ss and ff in the column bench, 0.998 to 1.000 at every crossing, and 0.999 in
+the sequence bench at tt. A reset driver with its input tied to vdd is kept as
+a planted fault. Under it the column bench read residuals below 2e-10 LSB,
+which meet the residual row, and step ratios below 5e-10 in magnitude at tt,
+ss and ff, which fail the step row.
