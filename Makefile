@@ -59,15 +59,16 @@ setup:
 	bash tools/setup.sh
 
 # the production trim in one transient at tt, offset bolometer Ra = Rb / 1.027
-sequence: netlist
+sequence: netlist layout
 	signoff sim $(CONFIG) sequence --corner tt
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/skim_core.toml
 	signoff run $(CONFIG)
 
 # crossings at their own temperature, then the trim DAC under mismatch at the
 # skewed sections; every figure and verdict is kept, failures too
-crossings: netlist
+crossings: netlist layout
 	mkdir -p build/crossings
 	signoff sim $(REVIEW) $(CROSSED) --corner $(COLD) --at temp=-20 --samples 0 -j 4 \
 	  --out build/crossings/cold 2>&1 | tee build/crossings/cold.log

@@ -6,7 +6,7 @@ set -euo pipefail
 
 # tools installed with the machine, which no package provides
 missing=""
-for tool in signoff ngspice yosys magic netgen; do
+for tool in signoff ngspice yosys magic netgen klayout; do
     command -v "$tool" >/dev/null || missing="$missing $tool"
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || missing="$missing sky130A-under-PDK_ROOT"
