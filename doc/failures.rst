@@ -180,3 +180,66 @@ the sequence bench at tt. A reset driver with its input tied to vdd is kept as
 a planted fault. Under it the column bench read residuals below 2e-10 LSB,
 which meet the residual row, and step ratios below 5e-10 in magnitude at tt,
 ss and ff, which fail the step row.
+
+4. Drawn skimming core
+======================
+
+4.1 Array rows far from a substrate tap
+---------------------------------------
+
+A row of the mirror and trim array is 86 um long, and the first drawing had
+its p-taps only in the guard ring, so Magic reported 150 LU.2 errors
+(n-diffusion more than 15 um from a substrate tap). Four p-tap columns now cut
+every row into five pieces.
+
+4.2 Inverter sources tied through the substrate only
+----------------------------------------------------
+
+The nfets of the trim DAC's complement inverters first reached vss only
+through their local taps, that is through the substrate, which signoff's LVS
+reads as an open source. Their sources now run to the guard ring on metal as
+well.
+
+4.3 Painting inside Tcl namespaces in batch Magic
+-------------------------------------------------
+
+In batch mode the plain box and paint commands did nothing inside a proc of a
+Tcl namespace, and no error was given. The layout script calls magic::box,
+magic::paint and magic::label throughout.
+
+4.4 Loop turned upside down by selection
+----------------------------------------
+
+The blind loop was first drawn and then turned upside down with select area
+and upsidedown, so that its vss and ota_bias ends would face those of the
+active loop. Magic's DRC then found 50 errors inside the turned loop (local
+interconnect and contact spacing, diffusion spacing, layers that abut between
+subcells). The same drawing without the turn was clean, so the turn caused
+them, but its cause inside Magic was not traced. Both loops now keep the
+orientation in which they are drawn, and vss and ota_bias climb past the blind
+loop's NMOS column on met3, outside the capacitor block.
+
+4.5 Vias under the compensation capacitors
+------------------------------------------
+
+The first vias from the capacitors' vdd plate down to the loops' vdd runs lay
+under the capacitors, which breaks capm.8 (via2 to capm spacing). The plate is
+now carried on met3 to the right of the capacitor block, to each loop's lower
+vdd run.
+
+4.6 Upper vias drawn at their cut size
+--------------------------------------
+
+Magic draws via3 and via4 as contact areas that include the metal enclosure,
+so a via4 painted at the 0.8 um cut failed via4.1 with via4.4 (1.18 um), and a
+via3 of 0.2 um failed its 0.32 um. Both are now painted at those sizes.
+
+4.7 Operating points slowed by reparsing
+----------------------------------------
+
+The dac bench set each code with alterparam and reset before its operating
+point. A reset parses the netlist again, which took 8 to 11 s with the
+extracted core's 640 devices against about 1.3 s for the operating point
+itself, so one run of sixteen codes took 147 s at tt. The code sources are now
+altered in place and the run takes 33 s. Both times were read with ngspice's
+rusage on one deck outside signoff, on 2026-12-20.

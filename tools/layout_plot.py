@@ -18,6 +18,8 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("png")
+    parser.add_argument("--hide", nargs="*", default=[],
+                        help="more layers to leave out, by name (met3, capm)")
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
@@ -46,8 +48,9 @@ def main():
     view.max_hier()
 
     # text and marker layers clutter a small picture
+    hidden = HIDDEN | set(args.hide)
     for node in view.each_layer():
-        if any(word in node.source + node.name for word in HIDDEN):
+        if any(word in node.source + node.name for word in hidden):
             node.visible = False
 
     height = int(WIDTH * box.height() / box.width()) + 1
