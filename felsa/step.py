@@ -6,6 +6,7 @@ import math
 import numpy as np
 
 from felsa.search import CODES, LSB_PART
+from felsa.transient import waveform
 
 
 def _positive(value, what):
@@ -34,12 +35,7 @@ def neighbour(code, fall):
 
 def fall(time, values, begin, end):
     """Fall of values from begin to end, both read by interpolation."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be equal-length vectors")
-    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(values)):
-        raise ValueError("time must not fall and values must be finite")
+    time, values = waveform(time, values)
     if not time[0] <= begin < end <= time[-1]:
         raise ValueError("window %g to %g s lies outside the record" % (begin, end))
     return float(np.interp(begin, time, values) - np.interp(end, time, values))

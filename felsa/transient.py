@@ -4,7 +4,7 @@
 import numpy as np
 
 
-def _waveform(time, values):
+def waveform(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
@@ -16,7 +16,7 @@ def _waveform(time, values):
 
 def settling_time(time, values, target, band):
     """First time after which values stay within band of target to the end."""
-    time, values = _waveform(time, values)
+    time, values = waveform(time, values)
     outside = np.nonzero(np.abs(values - target) > band)[0]
     if outside.size == 0:
         return time[0]
@@ -28,7 +28,7 @@ def settling_time(time, values, target, band):
 
 def slope(time, values, start, stop):
     """Least-squares slope of values over start <= time <= stop."""
-    time, values = _waveform(time, values)
+    time, values = waveform(time, values)
     if not start < stop:
         raise ValueError("window must open before it closes")
     inside = (time >= start) & (time <= stop)
