@@ -721,17 +721,17 @@ proc loops::draw_loop {prefix vdd vss vbias sense bol drain ota_bias} {
 # Compensation capacitors
 # ----------------------------------------------------------------------------
 # Outline 64.66 um x 63.95 um, four units in two columns. The left column is
-# mirrored, so the four top plates meet on a met4 spine down the middle and
-# the bottom-plate vias sit on the outer edges. Two groups side by side make
-# a block of 129.32 um x 63.95 um.
+# mirrored, so the four top plates meet on a met4 spine down the middle. Two
+# groups side by side make a block of 129.32 um x 63.95 um, and the core
+# reaches each spine and the vdd plate from outside the block.
 
-proc compensation {x0 y0 prefix {pads 1}} {
+proc compensation {x0 y0 prefix} {
     set loops::ox $x0
     set loops::oy $y0
-    loops::draw_caps $prefix $pads
+    loops::draw_caps $prefix
 }
 
-proc loops::draw_caps {prefix pads} {
+proc loops::draw_caps {prefix} {
     set left   16.18
     set right  48.48
     set bottom 17.6
@@ -752,20 +752,6 @@ proc loops::draw_caps {prefix pads} {
     # bottom plate on vdd, top-plate spine
     fill metal3 0.25 2.4 64.41 63.7
     fill metal4 31.58 0.25 33.08 63.305
-
-    # top plate and vdd plate down to met2
-    if {!$pads} {
-        return
-    }
-    # The pads sit over the loop's own gate and vdd runs (x 44.85 and 0.8)
-    # when the group is placed 15.0 to 32.2 um above the loop's origin.
-    # The met3 pad stays 1.34 um from the nearest unit (capm.11).
-    fill metal4 31.58 0.25 45.3 1.05
-    fill metal3 43.7 0.25 45.2 1.05
-    via3 44.1 0.65
-    via2 44.85 0.65
-    fill metal3 0.3 0.25 1.3 2.4
-    via2 0.8 0.65
 }
 
 # ============================================================================
@@ -816,8 +802,8 @@ proc core::draw {} {
     mirror_dac 0 0
     bias_loop $lx 0   xblind  vdd vss vbias sense_blind bol_blind mirror_in ota_bias
     bias_loop $lx $ya xactive vdd vss vbias sense_act   bol_act   x         ota_bias
-    compensation 0     0 xactive 0
-    compensation 64.66 0 xblind  0
+    compensation 0     0 xactive
+    compensation 64.66 0 xblind
 
     set loops::ox 0.0
     set loops::oy 0.0
