@@ -2,9 +2,9 @@
 .. datasheet.rst   Felsa column readout datasheet
 .. ---------------------------------------------------------------------------
 
-=================================
-Felsa column readout, first cut
-=================================
+====================
+Felsa column readout
+====================
 
 1. Description
 ==============
@@ -25,10 +25,12 @@ supply, and because every skim leg is a copy of i_b, a trim made at 27 C holds
 from -20 to 80 C. The trim code is shifted into a 4-bit register, MSB first,
 and copied to the code latch by a load pulse. The register resets to code 8.
 
-Every figure in this document comes from the schematic, simulated with
-junction areas and estimated wire loads. The skimming core is not drawn yet,
-so no figure comes from an extracted layout, and the error-and-noise model is
-not built yet, so none comes from the model.
+The skimming core (both bias loops, the blind mirror and the trim DAC) is
+drawn in Magic, and every figure of a row that involves it comes from its
+extracted netlist, with the bias generator, the CTIA and the register
+simulated from their schematics with junction areas and estimated wire
+loads. The error-and-noise model is not built yet, so no figure comes from
+the model.
 
 2. Pins
 =======
@@ -109,97 +111,206 @@ temperatures at every corner.
 ==================
 
 The table below is the specification table of ``signoff run
-signoff/felsa.toml`` in CI on a clean clone on 2026-12-20, at commit f8501a4.
-The run ended in SIGNOFF OPEN. Every transistor row is met on the schematic;
-the rows of the model, the register's logic bench and its flow are not built
-yet and stand in the pending list.
+signoff/felsa.toml`` in CI on a clean clone on 2026-12-20, at commit fc4a429.
+Every bench simulated the skimming core from its extracted layout, with the
+bias generator, the CTIA and the trim register from their schematics, so the
+Source column reads "extracted core" for every measured row. The run ended in
+SIGNOFF OPEN. Every transistor row is met. The rows of the model, the
+register's logic bench and its flow are not built yet and stand in the
+pending list, and the stretch noise row is missed. The last five rows are the
+project's own, the one-code step that proves the CTIA's gain and the trim DAC
+under 20 fixed-seed mismatch samples at -20 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 12 8 24
+   :widths: 34 14 10 6 22 14
 
    * - Row
      - Limit
      - Worst
      - Unit
      - Where
+     - Source
    * - Columns within 1.0 LSB at -20 C and 80 C after a 27 C trim
      - at least 0.95
      - 1
      -
      - ss, mean of 40 samples
+     - extracted core
    * - Residual at nominal code, matched bolometers, mean and 3 sigma
-     - -2 to 2
-     - -1.352
+     - at least -2, at most 2
+     - 1.2588
      - %
-     - ss, 1.62 V, 40 samples
+     - ss vdd=1.98, 3sigma of 40 samples
+     - extracted core
    * - Trim DAC LSB, share of the blind current
-     - 0.9 to 1.1
-     - 1.014
+     - at least 0.9, at most 1.1
+     - 1.0005
      - %
-     - ff, -20 C
+     - ff temp=-20
+     - extracted core
    * - Trim DAC DNL, largest magnitude
      - at most 0.3
-     - 0.123
+     - 0.0006422
      - LSB
-     - ff, -20 C
-   * - Trim DAC monotonic over all 16 codes
-     - 1
+     - ss temp=-20
+     - extracted core
+   * - Trim DAC monotonic over all 16 codes (1 = yes)
+     - at least 1
      - 1
      -
-     - every corner
-   * - Active bias loop phase margin
+     - tt temp=-20
+     - extracted core
+   * - Active bolometer bias loop phase margin
      - at least 55
-     - 63.1
+     - 64.05
      - deg
-     - ff, -20 C
-   * - Blind bias loop phase margin
+     - ff temp=-20
+     - extracted core
+   * - Blind bolometer bias loop phase margin
      - at least 55
-     - 74.4
+     - 74.77
      - deg
-     - ff, -20 C
+     - ff temp=-20
+     - extracted core
    * - CTIA phase margin, worse of reset and integrate
      - at least 55
-     - 68.9
+     - 70.08
      - deg
-     - ff, -20 C
-   * - Both bolometer biases within 2.5 mV of 0.5 V, from the start of the
-       supply ramp
+     - ff temp=-20
+     - extracted core
+   * - Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp
      - at most 50
-     - 16.8
+     - 17.45
      - us
      - ss
-   * - Whole column in transient, Ra = Rb / 1.03, code 11 through the register
-     - -1 to 1
-     - -0.167
+     - extracted core
+   * - Whole column in transient, offset bolometer at its trim code
+     - at least -1, at most 1
+     - -0.05748
      - LSB
      - ff
-   * - Production trim sequence through the register, Ra = Rb / 1.027
-     - -1 to 1
-     - -0.345
+     - extracted core
+   * - Production trim sequence in transient through the trim register
+     - at least -1, at most 1
+     - -0.347
      - LSB
      - tt
+     - extracted core
    * - CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us
      - at most 0.5
-     - 0.126
+     - 0.1261
      - %
      - ss
+     - extracted core
    * - Supply current including both bolometers
      - at most 120
-     - 31.3
+     - 31.265
      - uA
      - tt
+     - extracted core
+   * - Model against transistors, post-trim residual, share of blind current
+     - at most 0.2
+     - not built
+     - %
+     -
+     - pending
+   * - Trim register against its reference model, mismatches
+     - at most 0
+     - not built
+     -
+     -
+     - pending
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - not built
+     -
+     -
+     - pending
+   * - Worst setup slack, slow and fast Liberty, 5 % derate
+     - at least 0
+     - not built
+     - ns
+     -
+     - pending
+   * - Worst hold slack, slow and fast Liberty, 5 % derate
+     - at least 0
+     - not built
+     - ns
+     -
+     - pending
+   * - Routing and DRC violations of the routed trim register
+     - at most 0
+     - not built
+     -
+     -
+     - pending
    * - Input-referred current noise over 10 kHz, estimate from .noise
-       (stretch), bolometers excluded
      - at most 80
-     - 525
+     - 524.99
      - pA
-     - ff (96 at ss, 204 at tt): missed
+     - ff
+     - extracted core, stretch, missed
+   * - Whole column, one-code step against 0.01 i_b t / Cint
+     - at least 0.7, at most 1.4
+     - 0.9988
+     -
+     - ff
+     - extracted core
+   * - Production trim sequence, step from the kept code toward vcm
+     - at least 0.7, at most 1.4
+     - 0.9989
+     -
+     - tt
+     - extracted core
+   * - Trim DAC LSB under mismatch, every sample
+     - at least 0.9, at most 1.1
+     - 1.0152
+     - %
+     - tt temp=-20 sample 16
+     - extracted core
+   * - Trim DAC DNL under mismatch, every sample
+     - at most 0.3
+     - 0.2722
+     - LSB
+     - ff temp=-20 sample 2
+     - extracted core
+   * - Trim DAC monotonic under mismatch, every sample (1 = yes)
+     - at least 1
+     - 1
+     -
+     - tt temp=-20 sample 1
+     - extracted core
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. It integrates from 10 Hz, above the resonance of the bench's
 1 GH holding inductor with Cint, to 10 kHz. The bolometers' own noise is read
 apart (36 pA at tt, 19 pA at ss and 71 pA at ff) and is not in the figure.
+The input-referred noise is 204 pA at tt, 96 pA at ss and 525 pA at ff.
+
+The drawn core is signed off in its own configuration, ``signoff run
+signoff/skim_core.toml``, in the same CI run, which ended in SIGNOFF PASS.
+The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Check
+     - Figure
+     - Note
+   * - Magic DRC (full rules) and the kit's KLayout deck
+     - no error
+     - antenna and density rules not run
+   * - netgen LVS against cells/skim_core.spice
+     - match
+     - dummies dropped as shorted devices
+   * - Area, skim_core.area_um2
+     - 11,938 um2
+     - goal at most 12,000 um2
+   * - Worse phase margin of the two bias loops, core alone, extracted
+     - 64.05 deg
+     - ff, -20 C; at least 55
 
 5. Curves
 =========
@@ -221,16 +332,39 @@ trim, at ss and 1.62 V, from the trim bench:
 
 The production trim through the register in one transient at tt, from the
 sequence bench. The tester tries codes 8, 12, 10 and 11, keeps 11 after the
-final comparison with 10, and reads the residual from the last integration:
+final comparison with 10 and reads the residual from that integration. A last
+integration at 10, the neighbour toward vcm, gives the one-code step:
 
 .. image:: plots/sequence.png
 
-6. Open items
+6. Layout
+=========
+
+The skimming core is drawn by layout/skim_core.tcl from the kit's device
+generators and measures 162.4 um by 73.5 um. The 207 mirror and trim units
+(W = 2 um, L = 7 um) form one common-centroid array of 23 rows of 9 units with
+a ring of dummies, cut by four p-tap columns, so that every net's centroid
+lies on the array's centre and the 1-unit leg sits at the centre itself. The
+cascodes, the steering switches and the complement inverters lie beside the
+array. Both bias loops lie to its right, each with its input pair and its
+loads interdigitated between dummies and its pass device in its own n-well
+tied to the bolometer node. The eight 30 um by 30 um compensation capacitors
+lie over the array and are reached on met5. Every port and the six internal
+nets that the loops bench probes are labelled in the top cell.
+
+The pictures are drawn by ``tools/layout_plot.py`` from the GDS that
+``make layout`` builds, first with every layer and then without the
+capacitors and the metals above met2:
+
+.. image:: plots/layout.png
+
+.. image:: plots/layout_devices.png
+
+7. Open items
 =============
 
-The skimming core is not drawn, so there is no DRC, LVS or extracted figure
-and no area figure. The error-and-noise model, the comparison of model and
-transistors, the register's self-checking bench, its reset test in Icarus and
-its OpenROAD flow are not built. The input-referred noise misses the stretch
-target at every corner. Each of these stands in the pending list of the
-sign-off configuration.
+The error-and-noise model, the comparison of model and transistors, the
+register's self-checking bench, its reset test in Icarus, its OpenROAD flow
+and the falling-edge trim_sdo stage are not built. The input-referred noise
+misses the stretch target at every corner. Each of these stands in the
+pending list of the sign-off configuration.

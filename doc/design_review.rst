@@ -126,9 +126,10 @@ section 3.
      - moderate
      - The capacitors sit over the mirror array; the core budget is
        12,000 um2.
-     - drawn core's area figure
-     - not run: the core is not drawn yet
-     - not run
+     - skim_core.area_um2, a goal of at most 12,000 um2 in the drawn core's
+       configuration
+     - 11,938 um2 (CI on 2026-12-20 at commit fc4a429)
+     - not a corner figure
 
 3. Crossings
 ============
@@ -267,6 +268,27 @@ limits.
      - 0.269
      - 0.948 to 1.041
      - 20 of 20
+   * - sf, 1.62 V, -20 C, extracted core
+     - 0.991 to 1.015
+     - 0.272
+     - 0.935 to 1.062
+     - 20 of 20
+   * - fs, 1.62 V, -20 C, extracted core
+     - 0.991 to 1.015
+     - 0.272
+     - 0.935 to 1.062
+     - 20 of 20
+   * - fs, 1.98 V, -20 C, extracted core
+     - 0.991 to 1.015
+     - 0.272
+     - 0.935 to 1.062
+     - 20 of 20
+
+The last three rows come from the same command on the extracted core, on
+2026-12-20 at commit cb0115f, once the core's layout key was in the sign-off
+configuration. The drawn units spread a little wider than the schematic's
+(1-unit leg sigma 0.031 against 0.027 units), and the worst DNL stays under
+0.3 LSB.
 
 4. Loop probes
 ==============
@@ -317,10 +339,114 @@ keep the same order and the same worst place, the output side at sf and
      - 0.194, 0.159
      - 0.251, 0.241
 
-5. Runs not yet made
+5. Second round
+===============
+
+The first cut was read and simulated once outside CI, and a second reading of
+the plan added two cases. The changed sections of the plan (the falling-edge
+trim_sdo stage, the one-code step check, the drawn core's configuration and
+the crossings) were read again by a reviewer who had no part in the changes.
+The table below gives each finding of that round with the run that covers it.
+The figures come from CI's ``signoff run`` of both configurations on a clean
+clone on 2026-12-20 at commit fc4a429, with the skimming core simulated from
+its extracted layout, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 20 18 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - R11
+     - The column bench's ideal residual is zero, so a CTIA stuck in reset or
+       a Cint off by a factor of 2 still reads about 0 LSB, and in the
+       sequence bench a flat vout drops every bit and reads 0.
+     - serious
+     - A second integration at the neighbouring code, read as a one-code
+       step (R13 to R15).
+     - column_step at tt, ss and ff; sequence_step at tt; the planted fault
+       ctia_reset_tied_high
+     - column_step 0.9989 at tt and ss, 0.9988 at ff; sequence_step 0.9989 at
+       tt; under the fault the step read -1.6e-9 to 0 at tt, ss
+       and ff, caught
+   * - R12
+     - Each register shifts on the rising edge and drives trim_sdo from its
+       last flop, so along the 640-column chain 0.4 ns of clock skew can
+       shift every later code by one place.
+     - serious
+     - trim_sdo from a stage that changes on the falling edge of trim_clk.
+     - the logic bench's chain of two registers with skewed clocks
+     - not built yet: the stage and the logic bench stand in the pending
+       list (register_sdo_stage, logic_bench)
+   * - R13
+     - A fall read from the second run alone is (r + 1) LSB, and over the
+       search's range of r a healthy fall overlaps the 0.5 LSB of a Cint
+       twice too large.
+     - serious
+     - The difference of the two integrations, each from its own level
+       after reset, against 0.01 i_b t / Cint.
+     - column.step_ratio, sequence.step_ratio
+     - sequence at tt: code 11 kept with a fall of -29.3 mV (residual
+       -0.347 LSB), code 10 fell 55.0 mV, a step of 0.9989
+   * - R14
+     - At ff and 80 C one LSB is 0.33 V, so a step one code lower from a
+       kept code at r = +1 LSB needs 0.66 V of the 0.45 V left and clips.
+     - serious
+     - Step toward vcm: one code up where the kept code's run fell, one down
+       where it rose.
+     - column_step at ff, 1.98 V, 80 C
+     - ff, 1.98 V, 80 C: code 11 rose 17.4 mV, so code 10 was taken and fell
+       285.5 mV, inside the 0.45 V left; step 0.9988
+   * - R15
+     - A dead CTIA ends the search at code 0, where no lower code exists, and
+       a bench that then exits with an error is no catch.
+     - moderate
+     - The neighbour toward vcm, the only one at 0 and 15, and a failing
+       figure in place of an error.
+     - the planted fault ctia_reset_tied_high, caught by column_step
+     - the fault is caught by a figure, not a crash: step -1.6e-9 to 0 at
+       tt, ss and ff against 0.7 to 1.4 (CI faults check)
+   * - R16
+     - If only the shift register and the code latch are cleared, trim_sdo
+       stays unknown in Icarus until the first falling edge.
+     - moderate
+     - The falling-edge stage is cleared by trim_rst_n too.
+     - logic_reset
+     - not built yet: logic_reset and the stage stand in the pending list
+   * - R17
+     - The trim DAC meets its DNL limit without mismatch, but 20 fixed-seed
+       samples gave 0.40 LSB at the kit's sf section and 0.35 LSB at fs,
+       because the corner shift follows each instance's width.
+     - serious
+     - Every mirror and trim device is a separate 2/7 unit, as drawn and
+       extracted (section 1.3 of the design failures record).
+     - dac_lsb_mismatch, dac_dnl_mismatch, dac_monotonic_mismatch with 20
+       samples at tt, ss and ff; the dac bench with 20 samples at the sf and
+       fs crossings, outside CI
+     - 20 samples at -20 C at each of tt, ss and ff: LSB 0.991 to 1.015 %,
+       worst DNL 0.272 LSB (ff, sample 2), every sample monotonic; at the sf
+       and fs crossings 0.272 LSB on the extracted core (section 3)
+
+The drawn core itself is checked in its own configuration. Magic and KLayout
+find no DRC error, netgen matches the layout to the schematic, and the core
+takes 11,938 um2 against the 12,000 um2 of R10. The worse phase margin of its
+two loops, loaded by the column's own bias generator and CTIA, is 64.05
+degrees on the extracted netlist. A layout slip is kept as the planted fault
+leg_one_on_leg_zero (the two leg-1 units wired to the leg-0 drain track), which
+the LVS catches.
+
+6. Runs not yet made
 ====================
 
-The model bench (R5) and the drawn core's area (R10) wait for the model and
-the layout, which stand in the pending list. No crossing was run on an
-extracted netlist, and the supply, noise, residual, trim and sequence benches
-were not run at the crossings.
+The model bench (R5) waits for the model, and the falling-edge trim_sdo stage
+with the logic bench's skewed chain (R12) and the reset test (R16) wait for
+the logic work. All three stand in the pending list. Of the crossings, only
+the dac bench under mismatch at sf and fs was run on the extracted core; the
+others were run on the schematic. The supply, noise, residual, trim and
+sequence benches were not run at the crossings. The drawn core's DRC left out
+the antenna and density rules, which signoff does not run on this cell, and
+its own bench ran without mismatch.

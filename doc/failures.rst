@@ -68,6 +68,13 @@ mismatch samples at sf, 1.62 V and -20 C, on the schematic, both run on
      - 0.266
      - 0.95 to 1.04
      - none
+   * - Drawn units, extracted core
+     - 0.272
+     - 0.94 to 1.06
+     - none
+
+The last row is the same command on the extracted core at commit cb0115f,
+where every drawn finger is a device of its own.
 
 2. CTIA and bias generator
 ==========================

@@ -14,7 +14,8 @@ binary trim DAC drawn from the same mirror sets the skim to
 (0.92 + 0.01 code) of it, and a CTIA integrates the residual on 10 pF.
 Because the skim is a copy of the blind current, a trim made at 27 C holds
 over temperature: the main figure is the residual after a 27 C trim, within
-1.0 LSB at -20 C and 80 C on 38 of 40 mismatch samples.
+1.0 LSB at -20 C and 80 C on 38 of 40 mismatch samples. The skimming core is
+drawn in Magic and simulated from its extracted netlist.
 
 ## 1. Block diagram
 
@@ -38,38 +39,60 @@ over temperature: the main figure is the residual after a 27 C trim, within
 | bias loop      | cells/bias_loop.spice       | OTA and pfet_01v8_lvt pass device of W/L 1,000             |
 | blind mirror   | cells/blind_mirror.spice    | low-voltage cascode, 100-unit input, 92-unit output        |
 | trim DAC       | cells/trim_dac.spice        | 1, 2, 4 and 8-unit legs steered to x or dumped to vdd      |
-| skimming core  | cells/skim_core.spice       | both loops, the mirror and the DAC                         |
+| skimming core  | cells/skim_core.spice       | both loops, the mirror and the DAC; drawn in Magic         |
 | bias generator | cells/bias_gen.spice        | 1 uA reference split into tails and cascode lines          |
 | CTIA OTA       | cells/ctia_ota.spice        | folded cascode, nfet_01v8_lvt input pair                   |
 | CTIA           | cells/ctia.spice            | OTA, Cint of 8 cap_mim_m3_1 units, lvt reset switch        |
 | trim register  | rtl/trim_register.sv        | 4-bit shift register and code latch, reset to code 8       |
 | column         | cells/felsa_column.spice    | top level; the register is its last instance               |
+| core layout    | layout/skim_core.tcl        | Magic script of the skimming core, 162 um x 74 um          |
+
+The skimming core is drawn by one Magic script from the kit's device
+generators: the 207 mirror and trim units in one common-centroid array with a
+ring of dummies and four tap columns, the cascodes, switches and inverters
+beside it, both bias loops to its right (interdigitated input pairs and
+loads, each pass device in its own well), and the eight compensation
+capacitors over the array. Every bench simulates its extracted netlist.
+
+![Skimming core layout, capacitors shown](doc/plots/layout.png)
 
 ## 2. Results
 
-The table below is spec/table.md of `signoff run signoff/felsa.toml`, run by
-CI on a clean clone on 2026-12-20 at commit f8501a4. Every figure comes from
-the schematic; nothing is drawn or modelled yet. The run ended in SIGNOFF
-OPEN: every transistor row is met, and the rows not measured are the model,
-the register's logic bench and its flow, which are not built yet and stand in
-`signoff/pending` with the layout. The stretch noise row is missed. The
-datasheet, doc/datasheet.rst, gives the pins, the bench conditions and the
-main curves.
+The tables below are spec/table.md of `signoff run signoff/skim_core.toml`
+and `signoff run signoff/felsa.toml`, run by CI on a clean clone on
+2026-12-20 at commit fc4a429. The drawn core's run ended in SIGNOFF PASS:
+Magic and KLayout DRC clean, LVS matched, 11,938 um2 against a goal of
+12,000 um2, and its one row met on the extracted netlist.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worse phase margin of the two bias loops, core alone | at least 55 | 64.05 | deg | ff temp=-20 | 64.05 | 80.41 | met |
+
+In the column's run every bench simulated the extracted skimming core, with
+the bias generator, the CTIA and the trim register from their schematics.
+signoff's Status column calls such a mixed netlist "the schematic", but the
+netlist of each run (cells.spice in its folder) holds the core as Magic
+extracted it. The run ended in SIGNOFF OPEN. Every transistor row is met. The
+model, the register's logic bench and its flow are not built yet and stand in
+`signoff/pending`, and the stretch noise row is missed. The last five rows are
+the project's own: the one-code step that proves the CTIA's gain, and the
+trim DAC under 20 mismatch samples. The datasheet, doc/datasheet.rst, gives
+the pins, the bench conditions and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Columns within 1.0 LSB at -20 C and 80 C after a 27 C trim | at least 0.95 | 1 |  | ss, mean of 40 samples | 1 | 1 | met on the schematic |
-| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | -1.3522 | % | ss vdd=1.62, 3sigma of 40 samples | -1.3522 | 1.3509 | met on the schematic |
-| Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0143 | % | ff temp=-20 | 0.98688 | 1.0143 | met on the schematic |
-| Trim DAC DNL, largest magnitude | at most 0.3 | 0.123 | LSB | ff temp=-20 | 0.0002014 | 0.123 | met on the schematic |
+| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.2588 | % | ss vdd=1.98, 3sigma of 40 samples | -1.2412 | 1.2588 | met on the schematic |
+| Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0005 | % | ff temp=-20 | 1.0003 | 1.0005 | met on the schematic |
+| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006422 | LSB | ss temp=-20 | 0.000127 | 0.0006422 | met on the schematic |
 | Trim DAC monotonic over all 16 codes (1 = yes) | at least 1 | 1 |  | tt temp=-20 | 1 | 1 | met on the schematic |
-| Active bolometer bias loop phase margin | at least 55 | 63.1 | deg | ff temp=-20 | 63.1 | 80.17 | met on the schematic |
-| Blind bolometer bias loop phase margin | at least 55 | 74.41 | deg | ff temp=-20 | 74.41 | 81.1 | met on the schematic |
-| CTIA phase margin, worse of reset and integrate | at least 55 | 68.91 | deg | ff temp=-20 | 68.91 | 73.35 | met on the schematic |
-| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 16.81 | us | ss | 11.47 | 16.81 | met on the schematic |
-| Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.1667 | LSB | ff | -0.1667 | 0.109 | met on the schematic |
-| Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.3453 | LSB | tt | -0.3453 | -0.3453 | met on the schematic |
-| CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1263 | % | ss | 0.1263 | 0.1263 | met on the schematic |
+| Active bolometer bias loop phase margin | at least 55 | 64.05 | deg | ff temp=-20 | 64.05 | 80.42 | met on the schematic |
+| Blind bolometer bias loop phase margin | at least 55 | 74.77 | deg | ff temp=-20 | 74.77 | 81.29 | met on the schematic |
+| CTIA phase margin, worse of reset and integrate | at least 55 | 70.08 | deg | ff temp=-20 | 70.08 | 73.9 | met on the schematic |
+| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 17.45 | us | ss | 11.65 | 17.45 | met on the schematic |
+| Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05748 | LSB | ff | -0.05748 | -0.04759 | met on the schematic |
+| Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.347 | LSB | tt | -0.347 | -0.347 | met on the schematic |
+| CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1261 | % | ss | 0.1261 | 0.1261 | met on the schematic |
 | Supply current including both bolometers | at most 120 | 31.265 | uA | tt | 31.265 | 31.265 | met on the schematic |
 | Model against transistors, post-trim residual, share of blind current | at most 0.2 |  | % |  |  |  | not measured |
 | Trim register against its reference model, mismatches | at most 0 |  |  |  |  |  | not measured |
@@ -77,21 +100,28 @@ main curves.
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed trim register | at most 0 |  |  |  |  |  | not measured |
-| Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.87 | pA | ff | 95.866 | 524.87 | missed on the schematic (stretch) |
+| Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.99 | pA | ff | 95.872 | 524.99 | missed on the schematic (stretch) |
+| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9988 |  | ff | 0.9988 | 0.9989 | met on the schematic |
+| Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9989 |  | tt | 0.9989 | 0.9989 | met on the schematic |
+| Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 1.0152 | % | tt temp=-20 sample 16 | 0.99065 | 1.0152 | met on the schematic |
+| Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2722 | LSB | ff temp=-20 sample 2 | 0.02502 | 0.2722 | met on the schematic |
+| Trim DAC monotonic under mismatch, every sample (1 = yes) | at least 1 | 1 |  | tt temp=-20 sample 1 | 1 | 1 | met on the schematic |
 
 ## 3. Quick start
 
 Felsa needs these tools, which no package provides and which must already be
 on the machine: ngspice 45 with its shared library libngspice, Yosys with
-read_slang built in, the SKY130A kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off; the first cut ends in SIGNOFF OPEN, with every
-open item in `signoff/pending`.
+read_slang built in, Magic, netgen and KLayout, the SKY130A kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+`signoff run` whose last line reads SIGNOFF PASS is signed off. The drawn
+core's configuration ends in SIGNOFF PASS, and the column's in SIGNOFF OPEN,
+with every open item in `signoff/pending`.
 
 The first command installs the Debian and Python packages (as root, or
 through sudo). The second builds the trim register's transistor netlist and
-runs the production trim at the typical corner, in one transient through the
-register, on the embedded default column (active bolometer at Rb / 1.027):
+the core's layout, and runs the production trim at the typical corner, in
+one transient through the register, on the extracted core (active bolometer
+at Rb / 1.027):
 
 ```
 make setup
@@ -105,13 +135,21 @@ and the bench bolometer) run with:
 make test
 ```
 
-`make signoff` runs every bench at every corner, as CI does, and `make review`
-runs the design-review benches at tt and at the kit's sf section at 1.62 V and
--20 C.
+`make signoff` runs both sign-off configurations whole, as CI does. On
+8 cores the CI run at commit fc4a429 took 62 minutes, over the 30 minutes
+aimed at: the column bench's two transients of 125 us with the extracted core
+take about 20 minutes at each corner, once in the run and once more under the
+planted CTIA fault.
+`make layout` draws the core into build/layout, `make extract` runs its LVS
+match and writes the extracted netlist, and `make crossings` runs the shortest
+bench of each block once at every crossing of the specified ranges and the
+trim DAC under mismatch at the skewed sections, failures included (about
+35 minutes on 4 cores).
 
 ## 4. Documents
 
 The datasheet is doc/datasheet.rst, the design review record is
 doc/design_review.rst, and the design failures met so far, with their causes
 and fixes, are in doc/failures.rst. The plots in doc/plots are generated by
-tools/plots.py from a run's spec folder.
+tools/plots.py from a run's spec folder, and the layout pictures by
+tools/layout_plot.py from the built GDS.
