@@ -11,6 +11,7 @@ module trim_register (
 );
 
     logic [3:0] shift;
+    logic       launch;
 
     // The shift register holds while trim_load is high, so the load edge
     // leaves the chain's contents in place for read-back through trim_sdo.
@@ -26,6 +27,14 @@ module trim_register (
         else if (trim_load)
             code <= shift;
 
-    assign trim_sdo = shift[3];
+    // Launch the last bit on the falling edge, so that a neighbour whose clock
+    // lags by up to half a period still samples the bit of the previous edge.
+    always_ff @(negedge trim_clk or negedge trim_rst_n)
+        if (!trim_rst_n)
+            launch <= 1'b0;
+        else
+            launch <= shift[3];
+
+    assign trim_sdo = launch;
 
 endmodule

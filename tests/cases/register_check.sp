@@ -29,6 +29,12 @@ Rload load_drive trim_load  1k
 Vstep step 0 pwl(0 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0 4.25n 0 4.5n 0 1u 0) td=2u r=0
 Rstep step 0 1meg
 
+* The falling edges risk no such ripple, because trim_sdo's stage takes a bit
+* that settled half a period before. They get the same corners all the same,
+* without which the launch delay measured below reads about 0.3 ns early.
+Vfall fall 0 pwl(0 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0 4.25n 0 4.5n 0 1u 0) td=2.5u r=0
+Rfall fall 0 1meg
+
 Xregister vdd vss trim_clk trim_sdi trim_load trim_rst_n code3 code2 code1 code0 trim_sdo trim_register
 
 * wire load estimates
@@ -44,12 +50,14 @@ set norefvalue
 tran 1n 10.6u
 
 * strobes: reset, shifted 1011, loaded, shifted on, reset again
-compose strobe   values 0.5u 2.6u 3.6u 4.6u 5.6u 6.6u 7.6u 8.6u 9.6u 10.5u
-compose want3    values 1    1    1    1    1    1    1    1    1    1
-compose want2    values 0    0    0    0    0    0    0    0    0    0
-compose want1    values 0    0    0    0    0    1    1    1    1    0
-compose want0    values 0    0    0    0    0    1    1    1    1    0
-compose want_sdo values 0    0    0    0    1    1    0    1    1    0
+* The strobes at x.3u fall between a rising and a falling edge, where trim_sdo
+* must still hold the bit of the cycle before.
+compose strobe   values 0.5u 2.6u 3.6u 4.6u 5.3u 5.6u 6.6u 7.3u 7.6u 8.3u 8.6u 9.6u 10.5u
+compose want3    values 1    1    1    1    1    1    1    1    1    1    1    1    1
+compose want2    values 0    0    0    0    0    0    0    0    0    0    0    0    0
+compose want1    values 0    0    0    0    0    0    1    1    1    1    1    1    0
+compose want0    values 0    0    0    0    0    0    1    1    1    1    1    1    0
+compose want_sdo values 0    0    0    0    0    1    1    1    0    0    1    1    0
 
 let supply = v(vdd)[0]
 let misses = 0
@@ -69,6 +77,15 @@ while i < length(strobe)
   end
   let misses = misses + wrong
   let i = i + 1
+end
+
+* first trim_sdo rise, launched by the falling edge at 5.5u
+meas tran sdo_rise when v(trim_sdo)=0.9 rise=1
+let launch = sdo_rise - 5.5025u
+echo "register check: trim_sdo rises $&launch s after the falling clock edge"
+if (launch lt 0) or (launch gt 50n)
+  echo "register check: trim_sdo does not follow the falling edge"
+  let misses = misses + 1
 end
 
 if misses gt 0
