@@ -15,10 +15,10 @@ export PDK_ROOT
 
 .PHONY: netlist test register-check
 
-netlist: build/trim_register.spice
+netlist: build/trim_register.spice build/trim_register.v
 
 # abc writes its scratch files under TMPDIR
-build/trim_register.json: rtl/trim_register.sv
+build/trim_register.json build/trim_register.v &: rtl/trim_register.sv
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/yosys.log -p "\
 	  read_slang $<; \
@@ -29,7 +29,8 @@ build/trim_register.json: rtl/trim_register.sv
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  opt_clean -purge; \
 	  check -assert; \
-	  write_json $@"
+	  write_json build/trim_register.json; \
+	  write_verilog -noattr build/trim_register.v"
 
 build/trim_register.spice: build/trim_register.json felsa/netlist.py
 	python3 -m felsa.netlist $< --top trim_register --library $(CELL_NETS) --output $@
@@ -53,7 +54,7 @@ COLD      := ss_cold,sf_cold,fs_cold,ff_cold_high,sf_cold_high,ss_passive_low
 HOT       := ff_hot_low,fs_hot_low,ss_hot,ff_passive_high
 DAC_SKEWS := sf_cold,fs_cold,fs_cold_high
 
-.PHONY: setup sequence signoff crossings
+.PHONY: setup sequence signoff crossings trim
 
 setup:
 	bash tools/setup.sh
@@ -65,6 +66,19 @@ sequence: netlist layout
 signoff: netlist layout
 	signoff run signoff/skim_core.toml
 	signoff run $(CONFIG)
+
+# production trim at the slow corner: the model bench runs the trim bench's
+# operating points and the block benches on each sample, then the model trims
+# 640 columns drawn from the sampled parameters
+TRIM_SAMPLES := 40
+JOBS         ?= $(shell nproc)
+
+trim: netlist layout
+	rm -rf build/trim
+	signoff sim $(CONFIG) model --corner ss --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim \
+	  > build/trim.log 2>&1 || { tail -20 build/trim.log; exit 1; }
+	grep -A2 "^model ss" build/trim.log
+	python3 tools/trim.py build/trim --samples $(TRIM_SAMPLES)
 
 # crossings at their own temperature, then the trim DAC under mismatch at the
 # skewed sections; every figure and verdict is kept, failures too
@@ -101,3 +115,14 @@ extract: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# the trim register through the stock ORFS flow, slow and fast corners
+flow:
+	bash flow/run.sh build/flow
+	grep -h "^slack" build/flow/timing.rpt

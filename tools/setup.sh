@@ -6,10 +6,11 @@ set -euo pipefail
 
 # tools installed with the machine, which no package provides
 missing=""
-for tool in signoff ngspice yosys magic netgen klayout; do
+for tool in signoff ngspice yosys magic netgen klayout openroad iverilog vvp; do
     command -v "$tool" >/dev/null || missing="$missing $tool"
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || missing="$missing sky130A-under-PDK_ROOT"
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || missing="$missing OpenROAD-flow-scripts-under-FLOW_HOME"
 if [ -n "$missing" ]; then
     echo "setup: not found:$missing" >&2
     exit 1
