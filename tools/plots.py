@@ -2,6 +2,7 @@
 # plots.py   datasheet curves from a signoff run folder
 # ----------------------------------------------------------------------------
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -14,6 +15,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.loops import loop_gain  # noqa: E402
+from felsa.dac import dac_figures  # noqa: E402
+from felsa.line import charge, line_deviation, low_intervals  # noqa: E402
 from felsa.wrdata import read_table  # noqa: E402
 
 SIZE = (6.0, 3.4)
@@ -38,16 +41,24 @@ def save(fig, path, source):
 # trim DAC
 # ----------------------------------------------------------------------------
 def dac(spec, out, source):
-    fig, axis = figure("Skimmed current against trim code, tt")
+    fig, (transfer, steps) = plot.subplots(2, 1, figsize=(6.0, 4.4), dpi=DPI, sharex=True)
+    transfer.set_title("Trim DAC transfer and DNL, tt", fontsize=10)
     for temp in (-20, 27, 80):
         table = read_table(spec / "dac" / ("tt_temp_%d" % temp) / "dac.txt",
                            ["code", "i(v.xbol.vactive)", "i(vx)", "i(v.xbol.vblind)"])
         skim = table["i(v.xbol.vactive)"] - table["i(vx)"]
-        axis.plot(table["code"], 100 * skim / table["i(v.xbol.vblind)"], "o-", ms=3, label="%d C" % temp)
-    axis.plot([0, 15], [92, 107], "k:", lw=0.8, label="0.92 + 0.01 code")
-    axis.set_xlabel("code")
-    axis.set_ylabel("skim, % of blind current")
-    axis.legend(fontsize=8)
+        transfer.plot(table["code"], 100 * skim / table["i(v.xbol.vblind)"], "o-", ms=3, label="%d C" % temp)
+        figures = dac_figures(table["code"].astype(int), skim, table["i(v.xbol.vblind)"])
+        steps.plot(np.arange(1, 16) - 0.5, figures["dnl_lsb"], "o-", ms=3, label="%d C" % temp)
+    transfer.plot([0, 15], [92, 107], "k:", lw=0.8, label="0.92 + 0.01 code")
+    for limit in (-0.3, 0.3):
+        steps.axhline(limit, color="r", lw=0.8, ls=":")
+    transfer.set_ylabel("skim, % of i_b")
+    steps.set_ylabel("DNL, LSB")
+    steps.set_xlabel("code")
+    for axis in (transfer, steps):
+        axis.grid(True, alpha=0.3)
+    transfer.legend(fontsize=8)
     save(fig, out / "dac.png", source)
 
 
@@ -119,6 +130,67 @@ def sequence(spec, out, source):
     save(fig, out / "sequence.png", source)
 
 
+# ----------------------------------------------------------------------------
+# CTIA output and linearity
+# ----------------------------------------------------------------------------
+def ctia(spec, out, source):
+    table = read_table(spec / "ctia_linearity" / "ss" / "linearity.txt",
+                       ["v(vout)", "v(x)", "v(ctia_reset)", "i(vcore)", "i(vbench)"])
+    time, vout, reset = table["time"], table["v(vout)"], table["v(ctia_reset)"]
+    sunk = table["i(vbench)"] - table["i(vcore)"]
+    fig, (output, deviation) = plot.subplots(2, 1, figsize=(6.0, 4.4), dpi=DPI)
+    output.set_title("CTIA output and line deviation, ss, 1.62 V, -20 C", fontsize=10)
+    output.plot(time * 1e6, vout, lw=0.8)
+    output.set_xlabel("time, us")
+    output.set_ylabel("vout, V")
+    # one line through both integrations, as the bench fits it
+    pieces = []
+    for start, stop in low_intervals(time, reset, 0.1 * reset.max()):
+        points, taken = charge(time, sunk, start, stop)
+        levels = np.interp(points, time, vout)
+        inside = (levels >= 0.35) & (levels <= 1.25)
+        pieces.append((start, taken[inside], levels[inside]))
+    slope, intercept, _ = line_deviation(np.concatenate([piece[1] for piece in pieces]),
+                                         np.concatenate([piece[2] for piece in pieces]))
+    for start, taken, levels in pieces:
+        deviation.plot(levels, 100 * (levels - slope * taken - intercept) / 0.9, lw=0.8,
+                       label="from %.0f us" % (start * 1e6))
+    for limit in (-0.5, 0.5):
+        deviation.axhline(limit, color="r", lw=0.8, ls=":")
+    deviation.set_xlabel("vout, V")
+    deviation.set_ylabel("deviation, % of 0.9 V")
+    deviation.legend(fontsize=8)
+    for axis in (output, deviation):
+        axis.grid(True, alpha=0.3)
+    save(fig, out / "ctia.png", source)
+
+
+# ----------------------------------------------------------------------------
+# noise by block
+# ----------------------------------------------------------------------------
+def noise(spec, out, source):
+    corners = {}
+    for path in sorted((spec / "model").glob("*/model.json")):
+        record = json.loads(path.read_text())
+        for block, value in record["parameters"]["noise_a"].items():
+            corners.setdefault(record["corner"], {}).setdefault(block, []).append(1e12 * value)
+    if not corners:
+        raise SystemExit("plots: no model bench runs under %s" % spec)
+    blocks = sorted({block for values in corners.values() for block in values},
+                    key=lambda block: -max(np.mean(values.get(block, [0])) for values in corners.values()))
+    fig, axis = figure("Input-referred noise by block, 10 Hz to 10 kHz, model bench")
+    width = 0.8 / len(corners)
+    for index, corner in enumerate(sorted(corners)):
+        values = [np.sqrt(np.mean(np.square(corners[corner].get(block, [0])))) for block in blocks]
+        axis.bar(np.arange(len(blocks)) + (index - (len(corners) - 1) / 2) * width, values, width, label=corner)
+    axis.axhline(80, color="r", lw=0.8, ls=":")
+    axis.set_xticks(np.arange(len(blocks)))
+    axis.set_xticklabels([block.replace(" and ", " & ") for block in blocks], fontsize=7, rotation=20, ha="right")
+    axis.set_ylabel("rms, pA")
+    axis.legend(fontsize=8)
+    save(fig, out / "noise.png", source)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from a signoff run.")
     parser.add_argument("spec", type=Path, help="the run's spec folder, such as build/signoff/felsa/spec")
@@ -129,7 +201,7 @@ def main():
         parser.error("%s is not a folder" % arguments.spec)
     arguments.output.mkdir(parents=True, exist_ok=True)
     source = "generated by tools/plots.py from %s" % arguments.run
-    for draw in (dac, loops, trim, sequence):
+    for draw in (dac, loops, ctia, trim, sequence, noise):
         draw(arguments.spec, arguments.output, source)
 
 
