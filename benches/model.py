@@ -24,23 +24,12 @@ MIRROR_TABLE = "mirror.txt"
 PARAMETERS   = "model.json"
 TEMP_NAMES   = {27: "trim", -20: "cold", 80: "hot"}
 
-CIRCUIT = """
-* references, bolometers and loads
-Xref    vdd vbias vcm ibias felsa_references
-Xbol    vdd bol_act bol_blind felsa_bolometers ratio={ratio:.9f}
-Cout    vout 0 1p
-
-* CTIA reset from the bench; in the integrating phase the bench inductor
-* holds its DC point and the current source reads Cint and the noise
-Vreset  reset_drive 0 {{vdd}}
-Rreset  reset_drive ctia_reset 1k
-Vx      x_core x_ctia 0
+# The trim bench's circuit, with the bench inductor that holds the CTIA's DC
+# point in the integrating phase and a current source that reads Cint and the
+# noise at x
+CIRCUIT = trim.CIRCUIT + """
 Lhold   x_ctia vout 1e9
 Iin     0 x_ctia dc 0 ac 1
-
-Xcode   code3 code2 code1 code0 code_sources
-Xcolumn vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset x_core x_ctia
-+       code3 code2 code1 code0 vout column_op
 """
 
 
