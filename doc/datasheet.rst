@@ -10,29 +10,94 @@ Felsa column readout
 ==============
 
 Felsa reads one column of an uncooled microbolometer array on SKY130 with
-1.8 V devices. Each bolometer is held at 0.5 V below vdd by its own bias loop,
-a five-transistor OTA driving a pfet_01v8_lvt pass device, so the active
-current i_a and the blind current i_b are set by the reference and the
-resistances. A low-voltage cascode NMOS mirror sinks 0.92 i_b from the CTIA
-input x, and a 4-bit binary trim DAC on the same mirror gate lines sinks a
-further 0.01 code i_b. The CTIA integrates the residual
+1.8 V devices, for cameras without a thermoelectric cooler. Each bolometer is
+held at 0.5 V below vdd by its own bias loop, a five-transistor OTA driving a
+pfet_01v8_lvt pass device, so the active current i_a and the blind current
+i_b are set by the reference and the resistances and not by a threshold. A
+low-voltage cascode NMOS mirror sinks 0.92 i_b from the CTIA input x, and a
+4-bit binary trim DAC on the same mirror gate lines sinks a further
+0.01 code i_b. The CTIA integrates the residual
 
     i_res = i_a - (0.92 + 0.01 code) i_b
 
 on a 10 pF cap_mim_m3_1 capacitor, so that vout = vcm - i_res t / Cint after
 the reset is released. One trim LSB is 1 % of i_b at the same temperature and
-supply, and because every skim leg is a copy of i_b, a trim made at 27 C holds
-from -20 to 80 C. The trim code is shifted into a 4-bit register, MSB first,
-and copied to the code latch by a load pulse. The register resets to code 8.
+supply. Because every skim leg is a copy of i_b, a trim made at 27 C holds
+from -20 to 80 C.
+
+The trim code is shifted into a 4-bit register, MSB first, on the rising edge
+of trim_clk, and copied to the code latch by a load pulse. The register's last
+bit leaves on trim_sdo from a stage that changes on the falling edge, so that
+640 columns form one chain with half a clock period of hold margin between
+neighbours. The register resets to code 8.
 
 The skimming core (both bias loops, the blind mirror and the trim DAC) is
 drawn in Magic, and every figure of a row that involves it comes from its
-extracted netlist, with the bias generator, the CTIA and the register
-simulated from their schematics with junction areas and estimated wire
-loads. The error-and-noise model is not built yet, so no figure comes from
-the model.
+extracted netlist. The bias generator, the CTIA and the register are
+simulated from their schematics, with junction areas and estimated wire loads.
+An error-and-noise model, whose parameters come from block benches on the same
+netlist and mismatch draw, predicts the trimmed fixed pattern of a whole
+640-column array.
 
-2. Pins
+2. Block diagram
+================
+
+The diagram below shows one column with its bench bolometers.
+
+::
+
+          vdd ──┬───────────────────────────────┬── vdd
+               [Ra] active                     [Rb] blind          bolometers (bench)
+                │ bol_act (3 pF)                │ bol_blind (0.5 pF)
+     vbias ──►[bias OTA]──► pass           pass ◄──[bias OTA]◄── vbias     bias loops
+                │                               │
+                x ◄──── 0.92 i_b main output ───┤
+                x ◄──── 1, 2, 4, 8 % legs ──────┤  blind mirror and trim DAC
+                │                                     ▲ code[3:0]
+       vcm ──►[CTIA, Cint 10 pF, reset]──► vout       │
+                 ctia_reset                      [trim register] ◄── trim_clk, trim_sdi,
+                                                       │             trim_load, trim_rst_n
+                                                       └──► trim_sdo (falling edge)
+
+The blocks are listed below with their sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 32 48
+
+   * - Block
+     - Source
+     - Content
+   * - bias loop (two)
+     - cells/bias_loop.spice, cells/bias_ota.spice
+     - five-transistor OTA with pfet_01v8_lvt loads and 7.3 pF of
+       compensation, pfet_01v8_lvt pass device of W/L 1,000
+   * - blind mirror
+     - cells/blind_mirror.spice
+     - low-voltage cascode, 100-unit input, 92-unit main output, unit
+       nfet_01v8 of 2 um by 7 um
+   * - trim DAC
+     - cells/trim_dac.spice
+     - legs of 1, 2, 4 and 8 units steered to x or dumped to vdd
+   * - skimming core
+     - cells/skim_core.spice, layout/skim_core.tcl
+     - both loops, the mirror and the DAC, drawn in Magic
+   * - bias generator
+     - cells/bias_gen.spice
+     - 1 uA reference split into the OTA tails and the cascode lines
+   * - CTIA
+     - cells/ctia.spice, cells/ctia_ota.spice
+     - folded cascode with an nfet_01v8_lvt input pair, Cint of eight
+       cap_mim_m3_1 units, lvt reset switch
+   * - trim register
+     - rtl/trim_register.sv
+     - shift register, code latch and falling-edge output stage, synthesized
+       to sky130_fd_sc_hd
+   * - column
+     - cells/felsa_column.spice
+     - top level; the register is its last instance
+
+3. Pins
 =======
 
 The top-level subcircuit felsa_column has the pins below, in this order.
@@ -62,19 +127,30 @@ The top-level subcircuit felsa_column has the pins below, in this order.
    * - ctia_reset
      - digital input
      - CTIA reset, active high
-   * - trim_clk, trim_sdi, trim_load, trim_rst_n
+   * - trim_clk
      - digital input
-     - register clock (rising edge), serial data (MSB first), load strobe
-       (copies the shift register to the code latch on the next clock edge,
-       during which the shift register holds), and asynchronous reset to code 8
+     - register clock, 1 MHz; shift and load on the rising edge, trim_sdo on
+       the falling edge
+   * - trim_sdi
+     - digital input
+     - serial data, MSB first, changed while trim_clk is low
+   * - trim_load
+     - digital input
+     - copies the shift register to the code latch on the next rising edge,
+       during which the shift register holds
+   * - trim_rst_n
+     - digital input
+     - asynchronous reset, active low: shift register and trim_sdo to 0, code
+       to 8
    * - trim_sdo
      - digital output
-     - last bit of the shift register, to the next column
+     - last bit of the shift register, launched on the falling edge, to the
+       next column's trim_sdi
    * - vout
      - analog output
      - CTIA output, 0.35 to 1.25 V, loaded by 1 pF
 
-3. Conditions
+4. Conditions
 =============
 
 The characteristics are simulated with the bench sources below. The bolometers
@@ -105,21 +181,27 @@ are bench models of R(T) = 290 kOhm exp(-0.023 (T - 27 C)), which gives
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff
 (1.98 V, 80 C, low R and C). Rows with a temperature list run at each of those
-temperatures at every corner.
+temperatures at every corner. The register's logic bench runs in Icarus with
+the kit's cell models, and its flow times the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd.
 
-4. Characteristics
+5. Characteristics
 ==================
 
 The table below is the specification table of ``signoff run
-signoff/felsa.toml`` in CI on a clean clone on 2026-12-20, at commit fc4a429.
+signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit 5f024eb.
 Every bench simulated the skimming core from its extracted layout, with the
 bias generator, the CTIA and the trim register from their schematics, so the
-Source column reads "extracted core" for every measured row. The run ended in
-SIGNOFF OPEN. Every transistor row is met. The rows of the model, the
-register's logic bench and its flow are not built yet and stand in the
-pending list, and the stretch noise row is missed. The last five rows are the
-project's own, the one-code step that proves the CTIA's gain and the trim DAC
-under 20 fixed-seed mismatch samples at -20 C.
+Source column reads "extracted core" for every transistor row. signoff's own
+table calls such a mixed netlist "the schematic", but the netlist of each run
+holds the core as Magic extracted it. The model row compares the model with
+the transistor trim on 4 fixed-seed samples at each corner. The logic rows
+come from the synthesized register in Icarus, and the flow rows from the
+routed register. The run ended in SIGNOFF PASS with all four planted faults
+caught, and every row is met except the stretch noise row, which gates
+nothing. The last five rows are the project's own: the one-code step that
+proves the CTIA's gain, and the trim DAC under 20 fixed-seed mismatch samples
+at -20 C.
 
 .. list-table::
    :header-rows: 1
@@ -205,46 +287,46 @@ under 20 fixed-seed mismatch samples at -20 C.
      - extracted core
    * - Supply current including both bolometers
      - at most 120
-     - 31.265
+     - 31.266
      - uA
      - tt
      - extracted core
    * - Model against transistors, post-trim residual, share of blind current
      - at most 0.2
-     - not built
+     - 0.0232
      - %
-     -
-     - pending
+     - ff sample 4
+     - model against extracted core
    * - Trim register against its reference model, mismatches
      - at most 0
-     - not built
+     - 0
      -
-     -
-     - pending
+     - one run
+     - gate-level netlist in Icarus
    * - Outputs unknown after reset in Icarus
      - at most 0
-     - not built
+     - 0
      -
-     -
-     - pending
+     - one run
+     - gate-level netlist in Icarus
    * - Worst setup slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - not built
+     - 478.31
      - ns
-     -
-     - pending
+     - one run
+     - routed register, OpenROAD
    * - Worst hold slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - not built
+     - 0.2569
      - ns
-     -
-     - pending
+     - one run
+     - routed register, OpenROAD
    * - Routing and DRC violations of the routed trim register
      - at most 0
-     - not built
+     - 0
      -
-     -
-     - pending
+     - one run
+     - routed register, OpenROAD
    * - Input-referred current noise over 10 kHz, estimate from .noise
      - at most 80
      - 524.99
@@ -282,11 +364,63 @@ under 20 fixed-seed mismatch samples at -20 C.
      - tt temp=-20 sample 1
      - extracted core
 
+On the model row the model kept the same code as the transistor search on all
+12 samples, and its largest disagreement, 0.023 % of i_b, lies at 80 C. The
+model bench's parameters on those samples were a mirror ratio of 0.917 to
+0.921, leg weights within 0.12 units of 1, 2, 4 and 8, loop offsets of 0.09
+to 1.99 mV with drifts of 1.8 to 2.7 uV/K, and Cint of 10.01 pF at tt,
+11.25 pF at ss and 8.85 pF at ff.
+
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. It integrates from 10 Hz, above the resonance of the bench's
-1 GH holding inductor with Cint, to 10 kHz. The bolometers' own noise is read
-apart (36 pA at tt, 19 pA at ss and 71 pA at ff) and is not in the figure.
-The input-referred noise is 204 pA at tt, 96 pA at ss and 525 pA at ff.
+1 GH holding inductor with Cint, to 10 kHz, and leaves out the bolometers' own
+noise. The table below breaks it down by block from the model bench's .noise
+run on the first sample of each corner in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - tt, pA
+     - ss, pA
+     - ff, pA
+   * - mirror and trim legs
+     - 187.6
+     - 92.2
+     - 437.0
+   * - active loop
+     - 55.9
+     - 17.8
+     - 204.0
+   * - blind loop
+     - 56.3
+     - 17.9
+     - 205.6
+   * - CTIA
+     - 2.7
+     - 2.8
+     - 2.7
+   * - bias generator
+     - 0.8
+     - 0.6
+     - 1.9
+   * - bench sources
+     - 0.6
+     - 0.6
+     - 0.6
+   * - total, model bench
+     - 203.7
+     - 95.6
+     - 524.2
+   * - total, noise bench
+     - 204.1
+     - 95.9
+     - 525.0
+   * - bolometers, apart
+     - 35.8
+     - 19.1
+     - 71.4
 
 The drawn core is signed off in its own configuration, ``signoff run
 signoff/skim_core.toml``, in the same CI run, which ended in SIGNOFF PASS.
@@ -312,18 +446,24 @@ The table below gives its figures.
      - 64.05 deg
      - ff, -20 C; at least 55
 
-5. Curves
+6. Curves
 =========
 
-Each plot is drawn by ``tools/plots.py`` from the same CI run, and names it.
+Each plot of this section but the last two is drawn by ``tools/plots.py``
+from the CI run of section 5, and names it.
 
-Skimmed current against code at tt, from the dac bench:
+Skimmed current and DNL against code at tt, from the dac bench:
 
 .. image:: plots/dac.png
 
 Loop gain of both bias loops at tt, -20 C and 80 C, from the loops bench:
 
 .. image:: plots/loops.png
+
+CTIA output over the two integrations of the linearity bench and the
+deviation of vout from a straight line against the charge taken from x, at ss:
+
+.. image:: plots/ctia.png
 
 Residual of each of the 40 mismatch samples at -20 C and 80 C after a 27 C
 trim, at ss and 1.62 V, from the trim bench:
@@ -337,8 +477,119 @@ integration at 10, the neighbour toward vcm, gives the one-code step:
 
 .. image:: plots/sequence.png
 
-6. Layout
-=========
+Input-referred noise of each block over 10 Hz to 10 kHz, from the model
+bench's .noise run on each of its samples at tt, ss and ff:
+
+.. image:: plots/noise.png
+
+The last two plots come from ``make trim`` (section 7). They give the
+post-trim residual of 640 modelled columns, as a histogram at -20 C and 80 C
+and against temperature:
+
+.. image:: plots/trim_histogram.png
+
+.. image:: plots/trim_temperature.png
+
+7. Trim over the array
+======================
+
+``make trim`` runs the model bench on 40 fixed-seed mismatch samples at the
+slow corner (1.62 V). On each sample it runs the trim bench's operating points
+on the extracted core (the tester's search at 27 C and the residual at the kept
+code at -20 C and 80 C) and the model's block benches on the same netlist and
+draw. It then draws 640 columns from the mean and covariance of the 40 sampled
+parameter sets, each with its active bolometer uniform within 3 % of the
+blind one, trims each column on the model at 27 C and reads its residual at
+-20 C and 80 C. The model's parameters are the mirror ratio, the four leg
+weights, and each loop's offset at 27 C with its linear drift. The mirror's
+and the legs' departures from their nominal values are scaled by 1/T from
+27 C, as a threshold mismatch in weak inversion scales.
+
+The block below is written by ``make trim`` into doc/trim.rst and included
+here. It gives the post-trim residual in LSB of the 640 modelled columns and
+of the 40 transistor samples, the share within 1.0 LSB, and the input-referred
+noise by block.
+
+.. include:: trim.rst
+
+A trimmed column's residual is spread almost uniformly over plus and minus
+half an LSB by the code's step, so its sigma is near 0.29 LSB and the worst
+column lies within 0.62 LSB at both temperatures. The temperature adds little,
+because every skim leg is a copy of i_b. The noise is an estimate from .noise
+at the slow corner, because ngspice has no periodic noise analysis. The mirror
+and the trim legs give 93 % of the noise power. The same breakdown at tt, ss
+and ff is printed by the model bench in CI (section 5) and drawn in section 6.
+The stretch row's target of 80 pA is missed at every corner.
+
+8. Trim procedure
+=================
+
+The trim is made once at 27 C with the shutter closed, so that each column's
+residual is its own fixed pattern. The tester runs a successive approximation
+on the code of every column at once.
+
+1. Hold trim_clk low and pulse trim_rst_n low. Every code is then 8 and every
+   shift register and trim_sdo is 0.
+2. For each bit from the MSB down, form each column's trial code from the bits
+   already kept and the bit under test. Shift the 640 trial codes into the
+   chain, MSB first and the last column's code first, changing trim_sdi while
+   trim_clk is low. Raise trim_load for one clock period to copy every shift
+   register to its code latch.
+3. Hold ctia_reset high for 5 us, release it, and integrate for 50 us. Keep
+   the bit in each column whose vout fell below its level just after the
+   reset.
+4. Load each column's result and then the next code up, integrate each as in
+   step 3, and keep the code whose vout moved less.
+5. Store the 640 codes and load them at every power-up.
+
+The sequence bench runs steps 1 to 4 on one column in one transient.
+
+9. Trim register timing
+=======================
+
+The register runs at 1 MHz. The table below gives the timing that the flow
+and the transistor-level register check assume and measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Parameter
+     - Value
+     - Source
+   * - trim_clk frequency
+     - 1 MHz
+     - benches and flow constraints
+   * - trim_sdi, trim_load change after the falling edge of trim_clk
+     - within 20 ns
+     - flow input delay
+   * - shift and load
+     - rising edge
+     - rtl/trim_register.sv
+   * - trim_sdo launched after the falling edge, tt
+     - 0.96 ns
+     - transistor-level register check (make register-check)
+   * - hold margin of trim_sdo at the next column
+     - half a period less the skew
+     - logic bench, 5 ns skew against 1 ns clock-to-output
+   * - trim_rst_n
+     - asynchronous
+     - released with trim_clk low; recovery timed, removal not
+   * - worst setup slack, slow and fast Liberty, 5 % derate
+     - 478.31 ns
+     - flow bench in CI
+   * - worst hold slack, slow and fast Liberty, 5 % derate
+     - 0.257 ns
+     - flow bench in CI
+   * - routed layout
+     - 60 um by 60 um
+     - 509 um2 of cells, 21 % of the core (flow bench in CI)
+
+A chain of 640 columns takes 2,560 clock periods, 2.56 ms, to load a new set
+of codes.
+
+10. Layout
+==========
 
 The skimming core is drawn by layout/skim_core.tcl from the kit's device
 generators and measures 162.4 um by 73.5 um. The 207 mirror and trim units
@@ -360,11 +611,20 @@ capacitors and the metals above met2:
 
 .. image:: plots/layout_devices.png
 
-7. Open items
-=============
+The trim register is placed and routed by the stock OpenROAD flow
+(flow/run.sh) in a 60 um by 60 um block, which is not merged with the
+drawn core.
 
-The error-and-noise model, the comparison of model and transistors, the
-register's self-checking bench, its reset test in Icarus, its OpenROAD flow
-and the falling-edge trim_sdo stage are not built. The input-referred noise
-misses the stretch target at every corner. Each of these stands in the
-pending list of the sign-off configuration.
+11. Open items
+==============
+
+The stretch row, input-referred noise over 10 kHz, is missed at every corner
+and stands in the pending list of the sign-off configuration. The mirror and
+the trim legs carry most of it (section 7). No other row is open.
+
+The flow extracts the routed register at one typical RC corner and times both
+Liberty corners on it. The crossings of the specified ranges were run on the
+schematic, and only the trim DAC under mismatch was run there on the
+extracted core. The noise is an estimate from .noise. The register's logic
+bench runs the kit's functional cell models with a unit delay, and its
+transistor-level check runs at tt only.

@@ -83,8 +83,10 @@ section 3.
      - serious
      - The model evaluates its residual at the transistor search's code and
        prints its own choice apart.
-     - model bench, model_agreement
-     - not run: the model is not built yet
+     - model bench, model_agreement (code and model_code printed apart)
+     - CI at 5f024eb: worst 0.023 % of i_b (ff, 80 C), same code on 12 of 12
+       samples at tt, ss and ff; make trim at 935cee4: worst 0.034 %, same
+       code on 40 of 40 samples at ss
      - not run
    * - R6
      - An operating point leaves the register's flops in either state, and a
@@ -379,9 +381,15 @@ its extracted layout, unless a row names another run.
        shift every later code by one place.
      - serious
      - trim_sdo from a stage that changes on the falling edge of trim_clk.
-     - the logic bench's chain of two registers with skewed clocks
-     - not built yet: the stage and the logic bench stand in the pending
-       list (register_sdo_stage, logic_bench)
+     - the logic bench's chain of two registers, the second clocked 5 ns
+       late against a 1 ns clock-to-output delay; the register check at
+       transistor level
+     - CI at 5f024eb: failures 0 over 26,826 checks, chain mismatches 0. On
+       a copy with trim_sdo taken from the last shift flop, the same bench
+       gave 11,013 chain mismatches (codes shifted one place), and none with
+       the skew set to zero (signoff sim, 2026-12-21). make register-check at
+       tt: trim_sdo rises 0.96 ns after the falling edge and holds the
+       previous bit between the edges
    * - R13
      - A fall read from the second run alone is (r + 1) LSB, and over the
        search's range of r a healthy fall overlaps the 0.5 LSB of a Cint
@@ -416,7 +424,9 @@ its extracted layout, unless a row names another run.
      - moderate
      - The falling-edge stage is cleared by trim_rst_n too.
      - logic_reset
-     - not built yet: logic_reset and the stage stand in the pending list
+     - CI at 5f024eb: unknown_outputs 0 over 13,285 checks. A copy whose
+       falling-edge stage has no reset gave 8 unknown outputs (signoff sim,
+       2026-12-21)
    * - R17
      - The trim DAC meets its DNL limit without mismatch, but 20 fixed-seed
        samples gave 0.40 LSB at the kit's sf section and 0.35 LSB at fs,
@@ -431,6 +441,15 @@ its extracted layout, unless a row names another run.
        worst DNL 0.272 LSB (ff, sample 2), every sample monotonic; at the sf
        and fs crossings 0.272 LSB on the extracted core (section 3)
 
+Two more faults are planted with the model and the register. The layout
+fault mirror_output_ninety_units joins the centre units of rows 0 and 22 to
+the mirror input, so that the mirror has 102 input and 90 output units. It
+moves the model's mirror ratio from 0.919 to 0.880 to 0.882 (model bench at
+tt, two samples, on a patched copy on 2026-12-21), and residual_before_trim
+catches it (5.06 % against 2.0 % at ss and 1.98 V, in CI at 5f024eb). The RTL fault register_shifts_during_load lets
+the shift register move on the load edge, and logic_bench catches it
+(8,454 failures, in CI at 5f024eb).
+
 The drawn core itself is checked in its own configuration. Magic and KLayout
 find no DRC error, netgen matches the layout to the schematic, and the core
 takes 11,938 um2 against the 12,000 um2 of R10. The worse phase margin of its
@@ -442,11 +461,10 @@ the LVS catches.
 6. Runs not yet made
 ====================
 
-The model bench (R5) waits for the model, and the falling-edge trim_sdo stage
-with the logic bench's skewed chain (R12) and the reset test (R16) wait for
-the logic work. All three stand in the pending list. Of the crossings, only
-the dac bench under mismatch at sf and fs was run on the extracted core; the
-others were run on the schematic. The supply, noise, residual, trim and
-sequence benches were not run at the crossings. The drawn core's DRC left out
-the antenna and density rules, which signoff does not run on this cell, and
-its own bench ran without mismatch.
+Of the crossings, only the dac bench under mismatch at sf and fs was run on
+the extracted core; the others were run on the schematic. The supply, noise,
+residual, trim, sequence and model benches were not run at the crossings. The
+drawn core's DRC left out the antenna and density rules, which signoff does
+not run on this cell, and its own bench ran without mismatch. The model was
+compared with the transistors on 4 samples at each of tt, ss and ff in CI and
+on 40 samples at ss in make trim, and not at the crossings.

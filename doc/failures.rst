@@ -188,6 +188,16 @@ a planted fault. Under it the column bench read residuals below 2e-10 LSB,
 which meet the residual row, and step ratios below 5e-10 in magnitude at tt,
 ss and ff, which fail the step row.
 
+3.6 Launch delay read early without falling-edge breakpoints
+-------------------------------------------------------------
+
+With trim_sdo launched on the falling edge, the register check first read the
+delay from the falling clock edge to trim_sdo as 0.62 ns at tt, because
+ngspice stepped across the edge in one step. The falling edges now get the
+same breakpoint corners as the rising ones, and the delay reads 0.96 ns. The
+stage takes a bit that settled half a period earlier, so the coarse steps did
+not move a bit, only the measured delay.
+
 4. Drawn skimming core
 ======================
 
@@ -250,3 +260,51 @@ extracted core's 640 devices against about 1.3 s for the operating point
 itself, so one run of sixteen codes took 147 s at tt. The code sources are now
 altered in place and the run takes 33 s. Both times were read with ngspice's
 rusage on one deck outside signoff, on 2026-12-20.
+
+5. Model
+========
+
+5.1 Noise generators named two ways
+-----------------------------------
+
+The model bench reads each device's integrated input-referred noise from
+ngspice's noise summary. ngspice names a MOSFET's generators after the device
+with a dot (inoise_total.m.x1.msky130_fd_pr__nfet_01v8.id) and a resistor's
+with an underscore (inoise_total_r.xbol.ractive_thermal). The first reader
+took only one form and lost the resistors, which the bench's own sum check
+showed: the devices read added up to 203.7 pA against a total of 206.8 pA at
+tt, the difference being the two bolometers. Both forms are now read, and the
+bench fails when the block contributions do not add up to ngspice's total
+within 1 %.
+
+5.2 Systematic mirror error taken for mismatch
+----------------------------------------------
+
+The model scales the mirror ratio's and each leg's departure from its nominal
+value by 1/T from 27 C, which holds for a threshold mismatch in weak inversion.
+Under the planted fault mirror_output_ninety_units, which draws the mirror
+with 102 input and 90 output units, the departure of 0.04 is systematic and
+does not scale, and the model bench read 0.73 to 0.74 % of i_b against
+0.2 % at -20 C and -0.57 % at 80 C, at tt on two samples (signoff sim on a
+patched copy, 2026-12-21). On the healthy design the worst disagreement over
+the sampled columns is 0.034 % (section 7 of the datasheet). The scaling is
+kept, because the design's own departures are mismatch. A column whose
+mirror carries a systematic error shows it as a model disagreement.
+
+5.3 Noise above the stretch target
+----------------------------------
+
+The stretch row asks for at most 80 pA over 10 kHz, and the macro reads
+204 pA at tt, 96 pA at ss and 525 pA at ff (noise bench, CI at 5f024eb). The
+model bench's .noise run splits the tt figure by block and by generator on
+its first sample: the mirror and the trim legs give 137 pA of channel noise
+and 128 pA of flicker noise, and each bias loop 31 pA of channel noise and
+47 pA of flicker noise. The channel noise of the mirror alone lies above the
+target, because its floor is the shot noise of the input and the output side,
+about 2 x 2 q i_b, or 105 pA at tt in weak inversion and about 80 pA in
+moderate inversion. No attempt to lower it has been made. Moving the mirror
+toward moderate inversion raises its mismatch share of the residual, which
+the trim yield and the residual before trim depend on, and the flicker share
+needs several times the gate area that the drawn core holds. The row is a
+stretch row and gates nothing, so it stays printed as missed.
+

@@ -15,7 +15,12 @@ binary trim DAC drawn from the same mirror sets the skim to
 Because the skim is a copy of the blind current, a trim made at 27 C holds
 over temperature: the main figure is the residual after a 27 C trim, within
 1.0 LSB at -20 C and 80 C on 38 of 40 mismatch samples. The skimming core is
-drawn in Magic and simulated from its extracted netlist.
+drawn in Magic and simulated from its extracted netlist. An error-and-noise
+model, fed by block benches on the same netlist and mismatch draw, carries the
+trim over a 640-column array. The 4-bit trim register shifts on the rising
+edge of its clock and passes its last bit to the next column on the falling
+edge; it is checked in Icarus and placed and routed by the stock OpenROAD
+flow.
 
 ## 1. Block diagram
 
@@ -30,7 +35,8 @@ drawn in Magic and simulated from its extracted netlist.
               │                                     ▲ code[3:0]
      vcm ──►[CTIA, Cint 10 pF, reset]──► vout       │
                ctia_reset                      [trim register] ◄── trim_clk, trim_sdi,
-                                                                   trim_load, trim_rst_n
+                                                     │             trim_load, trim_rst_n
+                                                     └──► trim_sdo (falling edge)
 ```
 
 | Block          | File                        | Content                                                    |
@@ -43,9 +49,11 @@ drawn in Magic and simulated from its extracted netlist.
 | bias generator | cells/bias_gen.spice        | 1 uA reference split into tails and cascode lines          |
 | CTIA OTA       | cells/ctia_ota.spice        | folded cascode, nfet_01v8_lvt input pair                   |
 | CTIA           | cells/ctia.spice            | OTA, Cint of 8 cap_mim_m3_1 units, lvt reset switch        |
-| trim register  | rtl/trim_register.sv        | 4-bit shift register and code latch, reset to code 8       |
+| trim register  | rtl/trim_register.sv        | shift register, code latch, falling-edge trim_sdo stage    |
 | column         | cells/felsa_column.spice    | top level; the register is its last instance               |
 | core layout    | layout/skim_core.tcl        | Magic script of the skimming core, 162 um x 74 um          |
+| register flow  | flow/run.sh                 | stock OpenROAD flow, slow and fast Liberty, 5 % derate     |
+| model          | felsa/model.py              | error-and-noise model; tools/trim.py trims 640 columns     |
 
 The skimming core is drawn by one Magic script from the kit's device
 generators: the 207 mirror and trim units in one common-centroid array with a
@@ -60,7 +68,7 @@ capacitors over the array. Every bench simulates its extracted netlist.
 
 The tables below are spec/table.md of `signoff run signoff/skim_core.toml`
 and `signoff run signoff/felsa.toml`, run by CI on a clean clone on
-2026-12-20 at commit fc4a429. The drawn core's run ended in SIGNOFF PASS:
+2026-12-21 at commit 5f024eb. The drawn core's run ended in SIGNOFF PASS:
 Magic and KLayout DRC clean, LVS matched, 11,938 um2 against a goal of
 12,000 um2, and its one row met on the extracted netlist.
 
@@ -72,12 +80,16 @@ In the column's run every bench simulated the extracted skimming core, with
 the bias generator, the CTIA and the trim register from their schematics.
 signoff's Status column calls such a mixed netlist "the schematic", but the
 netlist of each run (cells.spice in its folder) holds the core as Magic
-extracted it. The run ended in SIGNOFF OPEN. Every transistor row is met. The
-model, the register's logic bench and its flow are not built yet and stand in
-`signoff/pending`, and the stretch noise row is missed. The last five rows are
+extracted it. The model row compares the error-and-noise model with the
+transistor trim on 4 samples at each corner, the logic rows come from the
+synthesized register in Icarus, and the flow rows from the register routed by
+the stock OpenROAD flow. The run ended in SIGNOFF PASS, with all four
+planted faults caught. Every row is met but the stretch noise row, which
+gates nothing and stands in `signoff/pending` with its figures. The last five rows are
 the project's own: the one-code step that proves the CTIA's gain, and the
 trim DAC under 20 mismatch samples. The datasheet, doc/datasheet.rst, gives
-the pins, the bench conditions and the main curves.
+the pins, the bench conditions, the trim over a 640-column array, the
+register's timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,13 +105,13 @@ the pins, the bench conditions and the main curves.
 | Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05748 | LSB | ff | -0.05748 | -0.04759 | met on the schematic |
 | Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.347 | LSB | tt | -0.347 | -0.347 | met on the schematic |
 | CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1261 | % | ss | 0.1261 | 0.1261 | met on the schematic |
-| Supply current including both bolometers | at most 120 | 31.265 | uA | tt | 31.265 | 31.265 | met on the schematic |
-| Model against transistors, post-trim residual, share of blind current | at most 0.2 |  | % |  |  |  | not measured |
-| Trim register against its reference model, mismatches | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed trim register | at most 0 |  |  |  |  |  | not measured |
+| Supply current including both bolometers | at most 120 | 31.266 | uA | tt | 31.266 | 31.266 | met on the schematic |
+| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0232 | % | ff sample 4 | 0.0061 | 0.0232 | met on the schematic |
+| Trim register against its reference model, mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 | 478.31 | ns | tt | 478.31 | 478.31 | met |
+| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.2569 | ns | tt | 0.2569 | 0.2569 | met |
+| Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.99 | pA | ff | 95.872 | 524.99 | missed on the schematic (stretch) |
 | Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9988 |  | ff | 0.9988 | 0.9989 | met on the schematic |
 | Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9989 |  | tt | 0.9989 | 0.9989 | met on the schematic |
@@ -111,37 +123,43 @@ the pins, the bench conditions and the main curves.
 
 Felsa needs these tools, which no package provides and which must already be
 on the machine: ngspice 45 with its shared library libngspice, Yosys with
-read_slang built in, Magic, netgen and KLayout, the SKY130A kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
-`signoff run` whose last line reads SIGNOFF PASS is signed off. The drawn
-core's configuration ends in SIGNOFF PASS, and the column's in SIGNOFF OPEN,
-with every open item in `signoff/pending`.
+read_slang built in, Magic, netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, the SKY130A kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+`signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 The first command installs the Debian and Python packages (as root, or
-through sudo). The second builds the trim register's transistor netlist and
-the core's layout, and runs the production trim at the typical corner, in
-one transient through the register, on the extracted core (active bolometer
-at Rb / 1.027):
+through sudo). The second builds the trim register's netlists and the core's
+layout, runs the model bench on 40 fixed-seed mismatch samples at the slow
+corner (the transistor trim at 27 C with its check at -20 C and 80 C, and the
+block benches, on the extracted core), and trims 640 columns on the model. It
+prints the post-trim figures of section 7 of the datasheet, redraws the two
+array plots and rewrites doc/trim.rst. It took 35 minutes on 8 cores with
+6 runs in parallel.
 
 ```
 make setup
-make sequence
+make trim
 ```
 
-The project's own tests (measurement code, the netlist converter, the search
-and the bench bolometer) run with:
+The project's own tests (measurement code, the model, the netlist converter,
+the search, the logic bench's and the flow's report readers and the bench
+bolometer) run with:
 
 ```
 make test
 ```
 
-`make signoff` runs both sign-off configurations whole, as CI does. On
-8 cores the CI run at commit fc4a429 took 62 minutes, over the 30 minutes
-aimed at: the column bench's two transients of 125 us with the extracted core
-take about 20 minutes at each corner, once in the run and once more under the
-planted CTIA fault.
-`make layout` draws the core into build/layout, `make extract` runs its LVS
-match and writes the extracted netlist, and `make crossings` runs the shortest
+`make signoff` runs both sign-off configurations whole, as CI does. The CI
+run at commit 5f024eb took 93 minutes on 8 cores, over the 30 minutes aimed
+at: the column bench's two transients of 125 us with the extracted core take
+about 20 minutes at each corner, once in the run and once more under the
+planted CTIA fault, and the faults took 39 minutes of the run.
+`make sequence` runs the production trim at tt in one transient through the
+register. `make layout` draws the core into build/layout, `make extract` runs
+its LVS match and writes the extracted netlist, `make flow` places and routes
+the trim register into build/flow, `make register-check` runs the
+transistor-level register check at tt, and `make crossings` runs the shortest
 bench of each block once at every crossing of the specified ranges and the
 trim DAC under mismatch at the skewed sections, failures included (about
 35 minutes on 4 cores).
@@ -151,5 +169,6 @@ trim DAC under mismatch at the skewed sections, failures included (about
 The datasheet is doc/datasheet.rst, the design review record is
 doc/design_review.rst, and the design failures met so far, with their causes
 and fixes, are in doc/failures.rst. The plots in doc/plots are generated by
-tools/plots.py from a run's spec folder, and the layout pictures by
+tools/plots.py from a run's spec folder, the two array plots and doc/trim.rst
+by `make trim` (tools/trim.py), and the layout pictures by
 tools/layout_plot.py from the built GDS.
