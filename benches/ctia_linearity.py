@@ -9,33 +9,37 @@ import numpy as np
 from felsa.line import charge, line_deviation, low_intervals
 from felsa.wrdata import read_table
 
-SPAN = (0.35, 1.25)
+SPAN  = (0.35, 1.25)
 REACH = 0.01
+NAMES = ["v(vout)", "v(x)", "v(ctia_reset)", "i(vcore)", "i(vbench)"]
+
+
+def integrations(table):
+    """Each integration, while the reset pin is fully low, as its interval
+    and vout against the charge taken from x."""
+    time = table["time"]
+    reset = table["v(ctia_reset)"]
+    sunk = table["i(vbench)"] - table["i(vcore)"]
+    found = []
+    for start, stop in low_intervals(time, reset, 0.1 * reset.max()):
+        points, taken = charge(time, sunk, start, stop)
+        found.append(((start, stop), taken, np.interp(points, time, table["v(vout)"])))
+    if len(found) != 2:
+        raise ValueError("expected two integrations, found %d" % len(found))
+    return found
 
 
 def main():
-    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "linearity.txt"),
-                       ["v(vout)", "v(x)", "v(ctia_reset)", "i(vcore)", "i(vbench)"])
+    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "linearity.txt"), NAMES)
     time = table["time"]
     vout = table["v(vout)"]
     reset = table["v(ctia_reset)"]
-    sunk = table["i(vbench)"] - table["i(vcore)"]
 
-    # integrations while the pin is fully low, resets while it is fully high
-    high = reset.max()
-    integrations = low_intervals(time, reset, 0.1 * high)
-    resets = low_intervals(time, -reset, -0.9 * high)
-    if len(integrations) != 2:
-        raise ValueError("expected two integrations, found %d" % len(integrations))
-
-    # vout against the charge taken from x, both integrations on one line
-    charges, levels = [], []
-    for start, stop in integrations:
-        points, taken = charge(time, sunk, start, stop)
-        charges.append(taken)
-        levels.append(np.interp(points, time, vout))
-    charges = np.concatenate(charges)
-    levels = np.concatenate(levels)
+    # both integrations on one line; resets while the pin is fully high
+    runs = integrations(table)
+    resets = low_intervals(time, -reset, -0.9 * reset.max())
+    charges = np.concatenate([taken for _, taken, _ in runs])
+    levels = np.concatenate([level for _, _, level in runs])
     if levels.min() > SPAN[0] + REACH or levels.max() < SPAN[1] - REACH:
         raise ValueError("vout spans %.3f to %.3f V, short of %.2f to %.2f V"
                          % (levels.min(), levels.max(), SPAN[0], SPAN[1]))
@@ -43,7 +47,7 @@ def main():
 
     # Cint voltage at the end of the reset after each integration
     ends = []
-    for _, stop in integrations:
+    for (_, stop), _, _ in runs:
         following = [end for start, end in resets if start >= stop]
         if not following:
             raise ValueError("no complete reset follows the integration ending at %g s" % stop)

@@ -9,9 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from felsa.deck import BenchError
+from felsa.deck import ROOT, BenchError
 
-ROOT      = Path(__file__).resolve().parent.parent
 SCRIPT    = ROOT / "flow" / "run.sh"
 TOOLS     = ("bash", "make", "yosys", "openroad")
 CORNERS   = ("slow", "fast")

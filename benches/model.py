@@ -12,7 +12,7 @@ import numpy as np
 from benches import trim
 from felsa import model
 from felsa.deck import BenchError, compose, run, signoff_environment
-from felsa.search import BITS, CODES, search_table
+from felsa.search import BITS, search_table
 from felsa.wrdata import read_table
 
 LOOP_TEMPS   = (27, -20, 80)
@@ -37,10 +37,6 @@ Iin     0 x_ctia dc 0 ac 1
 # Block benches
 # ----------------------------------------------------------------------------
 
-def _code_lines(code, vdd):
-    return ["alter v.xcode.vcode%d dc=%g" % (bit, vdd * (code >> bit & 1)) for bit in range(BITS)]
-
-
 def _table_lines(table, vectors, first):
     lines = ["wrdata %s %s" % (table, vectors), "set appendwrite", "unset wr_vecnames"]
     return (["set wr_vecnames", "unset appendwrite"] if first else []) + lines
@@ -50,7 +46,7 @@ def control(vdd, temp):
     lines = [".control", "set wr_singlescale"]
 
     # bias loops at the nominal code
-    lines += _code_lines(NOMINAL_CODE, vdd)
+    lines += trim.code_lines(NOMINAL_CODE, vdd)
     for index, loop_temp in enumerate(LOOP_TEMPS):
         lines += ["option temp=%g" % loop_temp, "op", "let temperature = %g" % loop_temp]
         lines += _table_lines(LOOPS_TABLE, "temperature v(vbias) v(bol_act) v(bol_blind) "
@@ -59,11 +55,11 @@ def control(vdd, temp):
     # mirror and legs at the trim temperature
     lines.append("option temp=%g" % model.TRIM_TEMP)
     for index, code in enumerate(MIRROR_CODES):
-        lines += _code_lines(code, vdd) + ["op", "let code = %d" % code]
+        lines += trim.code_lines(code, vdd) + ["op", "let code = %d" % code]
         lines += _table_lines(MIRROR_TABLE, "code i(vx) i(v.xbol.vactive) i(v.xbol.vblind)", index == 0)
 
     # CTIA integrating at the corner temperature, nominal code
-    lines += ["option temp=%g" % temp, "alter vreset dc=0"] + _code_lines(NOMINAL_CODE, vdd)
+    lines += ["option temp=%g" % temp, "alter vreset dc=0"] + trim.code_lines(NOMINAL_CODE, vdd)
     lines += ["ac lin 1 1k 1k",
               "let cint_f = 1 / (2 * pi * 1e3 * mag(v(vout)))",
               "print cint_f",
@@ -194,11 +190,6 @@ def noise_by_block(log, core):
 # Agreement
 # ----------------------------------------------------------------------------
 
-def transistor_residuals(table):
-    """Residual in % of i_b at every code, at 27 C, -20 C and 80 C."""
-    return {temp: trim.residuals(table, temp) for temp in (trim.TRIM_TEMP, *trim.CHECK_TEMPS)}
-
-
 def agreement(parameters, ratio, measured):
     """Largest disagreement at the transistor search's code, in % of i_b,
     and the model's own choice of code."""
@@ -212,11 +203,8 @@ def main():
     ratio = trim.bolometer_ratio(environment["seed"])
     folder = environment["folder"]
 
-    # transistor trim, the trim bench's own deck
-    deck = compose("Felsa trim search, operating points at 27 C, -20 C and 80 C",
-                   trim.CIRCUIT.format(ratio=ratio) + "\n" + trim.control(environment["vdd"]),
-                   environment, column="column_op")
-    run(deck, "trim", environment, outputs=[trim.TABLE])
+    # transistor trim, the trim bench's own run
+    measured = trim.search(environment, ratio)
 
     # block benches on the same draw
     deck = compose("Felsa model parameters, block benches on the column netlist",
@@ -225,8 +213,6 @@ def main():
     log = run(deck, "blocks", environment, outputs=[LOOPS_TABLE, MIRROR_TABLE])
 
     try:
-        measured = transistor_residuals(read_table(folder / trim.TABLE, ["temperature", "code", "i(vx)",
-                                                                         "i(v.xbol.vblind)"]))
         values = loop_parameters(read_table(folder / LOOPS_TABLE, ["temperature", "v(vbias)", "v(bol_act)",
                                                                    "v(bol_blind)"]))
         values.update(mirror_parameters(read_table(folder / MIRROR_TABLE, ["code", "i(vx)", "i(v.xbol.vactive)",

@@ -39,6 +39,11 @@ def bolometer_ratio(seed):
     return 1 + np.random.default_rng(seed).uniform(-SPREAD, SPREAD)
 
 
+def code_lines(code, vdd):
+    """Control lines that set the code sources to one code."""
+    return ["alter v.xcode.vcode%d dc=%g" % (bit, vdd * (code >> bit & 1)) for bit in range(BITS)]
+
+
 def control(vdd):
     # The code sources are altered in place rather than through alterparam and
     # reset, so that the circuit is never parsed again within the sample.
@@ -46,8 +51,7 @@ def control(vdd):
     for temp in (TRIM_TEMP, *CHECK_TEMPS):
         lines.append("option temp=%g" % temp)
         for code in range(CODES):
-            for bit in range(BITS):
-                lines.append("alter v.xcode.vcode%d dc=%g" % (bit, vdd * (code >> bit & 1)))
+            lines += code_lines(code, vdd)
             lines += ["op", "let temperature = %g" % temp, "let code = %d" % code,
                       "wrdata %s temperature code i(vx) i(v.xbol.vblind)" % TABLE,
                       "set appendwrite", "unset wr_vecnames"]
@@ -63,18 +67,28 @@ def residuals(table, temp):
     return [residual_lsb(table["i(vx)"][k], table["i(v.xbol.vblind)"][k]) for k in rows]
 
 
-def main():
-    environment = signoff_environment()
-    ratio = bolometer_ratio(environment["seed"])
+def search(environment, ratio):
+    """Residual in LSB at every code, at 27 C, -20 C and 80 C, from one run
+    of the trim deck."""
     deck = compose("Felsa trim search, operating points at 27 C, -20 C and 80 C",
                    CIRCUIT.format(ratio=ratio) + "\n" + control(environment["vdd"]), environment, column="column_op")
     run(deck, "trim", environment, outputs=[TABLE])
-
     try:
         table = read_table(environment["folder"] / TABLE, ["temperature", "code", "i(vx)", "i(v.xbol.vblind)"])
-        trim = residuals(table, TRIM_TEMP)
+        return {temp: residuals(table, temp) for temp in (TRIM_TEMP, *CHECK_TEMPS)}
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+
+
+def main():
+    environment = signoff_environment()
+    ratio = bolometer_ratio(environment["seed"])
+    measured = search(environment, ratio)
+
+    try:
+        trim = measured[TRIM_TEMP]
         kept = search_table(trim).kept
-        cold, hot = (residuals(table, temp)[kept] for temp in CHECK_TEMPS)
+        cold, hot = (measured[temp][kept] for temp in CHECK_TEMPS)
         worst_lsb = worst([cold, hot])
     except ValueError as error:
         raise BenchError(str(error)) from error

@@ -68,13 +68,17 @@ def mismatch_scale(temp):
     return (TRIM_TEMP + KELVIN) / (temp + KELVIN)
 
 
+def scaled(nominal, measured, temp):
+    """A ratio measured at 27 C, its departure from nominal taken to temp."""
+    return nominal + (measured - nominal) * mismatch_scale(temp)
+
+
 def mirror_ratio(parameters, temp):
-    return MAIN_RATIO + (parameters.mirror_ratio - MAIN_RATIO) * mismatch_scale(temp)
+    return scaled(MAIN_RATIO, parameters.mirror_ratio, temp)
 
 
 def leg_weights(parameters, temp):
-    scale = mismatch_scale(temp)
-    return [nominal + (weight - nominal) * scale for nominal, weight in zip(LEG_RATIOS, parameters.leg_weights)]
+    return [scaled(nominal, weight, temp) for nominal, weight in zip(LEG_RATIOS, parameters.leg_weights)]
 
 
 def skim_ratio(parameters, code, temp):

@@ -14,10 +14,12 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import ctia_linearity  # noqa: E402
 from benches.loops import loop_gain  # noqa: E402
 from felsa.dac import dac_figures  # noqa: E402
-from felsa.line import charge, line_deviation, low_intervals  # noqa: E402
+from felsa.line import line_deviation  # noqa: E402
 from felsa.wrdata import read_table  # noqa: E402
+from trim import noise_table  # noqa: E402
 
 SIZE = (6.0, 3.4)
 DPI  = 100
@@ -134,31 +136,25 @@ def sequence(spec, out, source):
 # CTIA output and linearity
 # ----------------------------------------------------------------------------
 def ctia(spec, out, source):
-    table = read_table(spec / "ctia_linearity" / "ss" / "linearity.txt",
-                       ["v(vout)", "v(x)", "v(ctia_reset)", "i(vcore)", "i(vbench)"])
-    time, vout, reset = table["time"], table["v(vout)"], table["v(ctia_reset)"]
-    sunk = table["i(vbench)"] - table["i(vcore)"]
+    table = read_table(spec / "ctia_linearity" / "ss" / "linearity.txt", ctia_linearity.NAMES)
+    runs = ctia_linearity.integrations(table)
     fig, (output, deviation) = plot.subplots(2, 1, figsize=(6.0, 4.4), dpi=DPI)
     output.set_title("CTIA output and line deviation, ss, 1.62 V, -20 C", fontsize=10)
-    output.plot(time * 1e6, vout, lw=0.8)
+    output.plot(table["time"] * 1e6, table["v(vout)"], lw=0.8)
     output.set_xlabel("time, us")
     output.set_ylabel("vout, V")
-    # one line through both integrations, as the bench fits it
-    pieces = []
-    for start, stop in low_intervals(time, reset, 0.1 * reset.max()):
-        points, taken = charge(time, sunk, start, stop)
-        levels = np.interp(points, time, vout)
-        inside = (levels >= 0.35) & (levels <= 1.25)
-        pieces.append((start, taken[inside], levels[inside]))
-    slope, intercept, _ = line_deviation(np.concatenate([piece[1] for piece in pieces]),
-                                         np.concatenate([piece[2] for piece in pieces]))
-    for start, taken, levels in pieces:
-        deviation.plot(levels, 100 * (levels - slope * taken - intercept) / 0.9, lw=0.8,
+
+    # the bench's one line through both integrations
+    slope, intercept, _ = line_deviation(np.concatenate([taken for _, taken, _ in runs]),
+                                         np.concatenate([levels for _, _, levels in runs]))
+    span = ctia_linearity.SPAN[1] - ctia_linearity.SPAN[0]
+    for (start, _), taken, levels in runs:
+        deviation.plot(levels, 100 * (levels - slope * taken - intercept) / span, lw=0.8,
                        label="from %.0f us" % (start * 1e6))
     for limit in (-0.5, 0.5):
         deviation.axhline(limit, color="r", lw=0.8, ls=":")
     deviation.set_xlabel("vout, V")
-    deviation.set_ylabel("deviation, % of 0.9 V")
+    deviation.set_ylabel("deviation, % of span")
     deviation.legend(fontsize=8)
     for axis in (output, deviation):
         axis.grid(True, alpha=0.3)
@@ -169,19 +165,19 @@ def ctia(spec, out, source):
 # noise by block
 # ----------------------------------------------------------------------------
 def noise(spec, out, source):
-    corners = {}
+    records = {}
     for path in sorted((spec / "model").glob("*/model.json")):
         record = json.loads(path.read_text())
-        for block, value in record["parameters"]["noise_a"].items():
-            corners.setdefault(record["corner"], {}).setdefault(block, []).append(1e12 * value)
-    if not corners:
+        records.setdefault(record["corner"], []).append(record)
+    if not records:
         raise SystemExit("plots: no model bench runs under %s" % spec)
+    corners = {corner: noise_table(samples) for corner, samples in records.items()}
     blocks = sorted({block for values in corners.values() for block in values},
-                    key=lambda block: -max(np.mean(values.get(block, [0])) for values in corners.values()))
+                    key=lambda block: -max(values.get(block, 0) for values in corners.values()))
     fig, axis = figure("Input-referred noise by block, 10 Hz to 10 kHz, model bench")
     width = 0.8 / len(corners)
     for index, corner in enumerate(sorted(corners)):
-        values = [np.sqrt(np.mean(np.square(corners[corner].get(block, [0])))) for block in blocks]
+        values = [corners[corner].get(block, 0) for block in blocks]
         axis.bar(np.arange(len(blocks)) + (index - (len(corners) - 1) / 2) * width, values, width, label=corner)
     axis.axhline(80, color="r", lw=0.8, ls=":")
     axis.set_xticks(np.arange(len(blocks)))

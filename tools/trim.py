@@ -137,7 +137,7 @@ def plots(residuals, sweep, folder, run):
 
 
 def noise_table(samples):
-    """Mean of each block's rms contribution over the samples, in pA."""
+    """Each block's contribution in pA, rms over the samples."""
     blocks = {}
     for sample in samples:
         for block, value in sample["parameters"]["noise_a"].items():
@@ -170,8 +170,8 @@ def main(argv=None):
                                                                       arguments.samples))
         corners = {sample["corner"] for sample in samples}
         drawn, ratios = draw_columns([sample["vector"] for sample in samples])
-        residuals, codes = trimmed_residuals(drawn, ratios, CHECK_TEMPS)
-        sweep, _ = trimmed_residuals(drawn, ratios, SWEEP)
+        sweep, codes = trimmed_residuals(drawn, ratios, SWEEP)
+        residuals = sweep[:, [list(SWEEP).index(temp) for temp in CHECK_TEMPS]]
         modelled = {temp: summary(residuals[:, column]) for column, temp in enumerate(CHECK_TEMPS)}
         sampled = {temp: summary([sample["transistor_pct"][temp] for sample in samples]) for temp in CHECK_TEMPS}
         both = np.abs(residuals).max(axis=1) <= LIMIT_LSB
