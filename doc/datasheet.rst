@@ -189,7 +189,7 @@ fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd.
 ==================
 
 The table below is the specification table of ``signoff run
-signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit 5f024eb.
+signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit 2eb0440.
 Every bench simulated the skimming core from its extracted layout, with the
 bias generator, the CTIA and the trim register from their schematics, so the
 Source column reads "extracted core" for every transistor row. signoff's own

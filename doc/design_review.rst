@@ -84,7 +84,7 @@ section 3.
      - The model evaluates its residual at the transistor search's code and
        prints its own choice apart.
      - model bench, model_agreement (code and model_code printed apart)
-     - CI at 5f024eb: worst 0.023 % of i_b (ff, 80 C), same code on 12 of 12
+     - CI at 2eb0440: worst 0.023 % of i_b (ff, 80 C), same code on 12 of 12
        samples at tt, ss and ff; make trim at 935cee4: worst 0.034 %, same
        code on 40 of 40 samples at ss
      - not run
@@ -384,7 +384,7 @@ its extracted layout, unless a row names another run.
      - the logic bench's chain of two registers, the second clocked 5 ns
        late against a 1 ns clock-to-output delay; the register check at
        transistor level
-     - CI at 5f024eb: failures 0 over 26,826 checks, chain mismatches 0. On
+     - CI at 2eb0440: failures 0 over 26,826 checks, chain mismatches 0. On
        a copy with trim_sdo taken from the last shift flop, the same bench
        gave 11,013 chain mismatches (codes shifted one place), and none with
        the skew set to zero (signoff sim, 2026-12-21). make register-check at
@@ -424,7 +424,7 @@ its extracted layout, unless a row names another run.
      - moderate
      - The falling-edge stage is cleared by trim_rst_n too.
      - logic_reset
-     - CI at 5f024eb: unknown_outputs 0 over 13,285 checks. A copy whose
+     - CI at 2eb0440: unknown_outputs 0 over 13,285 checks. A copy whose
        falling-edge stage has no reset gave 8 unknown outputs (signoff sim,
        2026-12-21)
    * - R17
@@ -446,9 +446,9 @@ fault mirror_output_ninety_units joins the centre units of rows 0 and 22 to
 the mirror input, so that the mirror has 102 input and 90 output units. It
 moves the model's mirror ratio from 0.919 to 0.880 to 0.882 (model bench at
 tt, two samples, on a patched copy on 2026-12-21), and residual_before_trim
-catches it (5.06 % against 2.0 % at ss and 1.98 V, in CI at 5f024eb). The RTL fault register_shifts_during_load lets
+catches it (5.06 % against 2.0 % at ss and 1.98 V, in CI at 2eb0440). The RTL fault register_shifts_during_load lets
 the shift register move on the load edge, and logic_bench catches it
-(8,454 failures, in CI at 5f024eb).
+(8,454 failures, in CI at 2eb0440).
 
 The drawn core itself is checked in its own configuration. Magic and KLayout
 find no DRC error, netgen matches the layout to the schematic, and the core

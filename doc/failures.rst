@@ -295,7 +295,7 @@ mirror carries a systematic error shows it as a model disagreement.
 ----------------------------------
 
 The stretch row asks for at most 80 pA over 10 kHz, and the macro reads
-204 pA at tt, 96 pA at ss and 525 pA at ff (noise bench, CI at 5f024eb). The
+204 pA at tt, 96 pA at ss and 525 pA at ff (noise bench, CI at 2eb0440). The
 model bench's .noise run splits the tt figure by block and by generator on
 its first sample: the mirror and the trim legs give 137 pA of channel noise
 and 128 pA of flicker noise, and each bias loop 31 pA of channel noise and

@@ -68,7 +68,7 @@ capacitors over the array. Every bench simulates its extracted netlist.
 
 The tables below are spec/table.md of `signoff run signoff/skim_core.toml`
 and `signoff run signoff/felsa.toml`, run by CI on a clean clone on
-2026-12-21 at commit 5f024eb. The drawn core's run ended in SIGNOFF PASS:
+2026-12-21 at commit 2eb0440. The drawn core's run ended in SIGNOFF PASS:
 Magic and KLayout DRC clean, LVS matched, 11,938 um2 against a goal of
 12,000 um2, and its one row met on the extracted netlist.
 
@@ -151,10 +151,10 @@ make test
 ```
 
 `make signoff` runs both sign-off configurations whole, as CI does. The CI
-run at commit 5f024eb took 93 minutes on 8 cores, over the 30 minutes aimed
+run at commit 2eb0440 took 94 minutes on 8 cores, over the 30 minutes aimed
 at: the column bench's two transients of 125 us with the extracted core take
 about 20 minutes at each corner, once in the run and once more under the
-planted CTIA fault, and the faults took 39 minutes of the run.
+planted CTIA fault, and the faults took 43 minutes of the run.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make layout` draws the core into build/layout, `make extract` runs
 its LVS match and writes the extracted netlist, `make flow` places and routes
