@@ -8,7 +8,7 @@ import numpy as np
 
 from felsa.step import fall, neighbour, step_ratio
 from felsa.transient import settling_time, slope
-from felsa.wrdata import read_echoed, read_table
+from felsa.ngspice_output import read_printed, read_table
 
 BIAS = 0.5
 BAND = 2.5e-3
@@ -22,7 +22,7 @@ PINS = ["v(xcolumn.code%d)" % bit for bit in (3, 2, 1, 0)]
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    cint = read_echoed(os.path.join(folder, "run.log"), "cint_farad")
+    cint = read_printed(os.path.join(folder, "run.log"), "cint_farad")
     if not 5e-12 < cint < 20e-12:
         raise SystemExit("column: Cint of %.3g F is not near 10 pF" % cint)
 

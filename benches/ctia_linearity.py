@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from felsa.line import charge, line_deviation, low_intervals
-from felsa.wrdata import read_table
+from felsa.ngspice_output import read_table
 
 SPAN  = (0.35, 1.25)
 REACH = 0.01

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from felsa.loop import phase_margin, return_ratio
-from felsa.wrdata import read_table
+from felsa.ngspice_output import read_table
 
 PHASES = ("reset", "integrate")
 VECTORS = ["v(sense)", "i(vprobe)"]

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from felsa.dac import BITS, applied_codes, dac_figures
-from felsa.wrdata import read_table
+from felsa.ngspice_output import read_table
 
 PINS = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 

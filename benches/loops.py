@@ -5,7 +5,7 @@ import os
 import sys
 
 from felsa.loop import headroom, phase_margin, return_ratio
-from felsa.wrdata import read_echoed, read_table
+from felsa.ngspice_output import read_printed, read_table
 
 
 NODES = {"active": "act", "blind": "blind"}
@@ -26,7 +26,7 @@ def loop_gain(folder, loop):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     log = os.path.join(folder, "run.log")
-    nets = {name: read_echoed(log, name) for name in
+    nets = {name: read_printed(log, name) for name in
             ["%s_%s_v" % (net, loop) for loop in ("active", "blind") for net in ("tail", "mirror", "gate")]}
     for loop in ("active", "blind"):
         tail = nets["tail_%s_v" % loop]

@@ -13,7 +13,7 @@ from benches import trim
 from felsa import model
 from felsa.deck import BenchError, compose, run, signoff_environment
 from felsa.search import BITS, search_table
-from felsa.wrdata import read_table
+from felsa.ngspice_output import read_table
 
 LOOP_TEMPS   = (27, -20, 80)
 MIRROR_CODES = (0, 1, 2, 4, 8)

@@ -9,7 +9,7 @@ import numpy as np
 
 from felsa.deck import BenchError, compose, signoff_environment, startup
 from felsa.search import Search, residual_lsb
-from felsa.shared import Simulator
+from felsa.libngspice import Simulator
 from felsa.step import neighbour, step_ratio
 from felsa.transient import slope
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from felsa.deck import BenchError, compose, run, signoff_environment
 from felsa.search import BITS, CODES, residual_lsb, search_table, worst
-from felsa.wrdata import read_table
+from felsa.ngspice_output import read_table
 
 TRIM_TEMP   = 27
 CHECK_TEMPS = (-20, 80)

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from felsa.deck import BenchError, column_netlist, compose, errors, run, signoff_environment
-from felsa.shared import Simulator
+from felsa.libngspice import Simulator
 
 RC = """RC step from an external source
 Vin  drive 0 dc 0 external
@@ -105,3 +105,12 @@ def test_shared_failure(tmp_path):
     (tmp_path / "bad.sp").write_text(RC.replace("C1   out 0 1n", "X1 out 0 nothing"))
     with pytest.raises(BenchError):
         Simulator(lambda name, moment: 0.0, lambda values: None).run(str(tmp_path / "bad.sp"), tmp_path / "bad.log")
+
+
+def test_shared_value_refuses_an_unknown_vector(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC)
+    simulator = Simulator(lambda name, moment: 0.0, lambda values: None)
+    simulator.run(str(tmp_path / "rc.sp"), tmp_path / "rc.log")
+    assert simulator.value("@c1[capacitance]") == pytest.approx(1e-9)
+    with pytest.raises(BenchError):
+        simulator.value("@c9[capacitance]")

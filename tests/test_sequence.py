@@ -8,7 +8,6 @@ from benches import sequence
 from benches.sequence import (BLIND, CODE_PINS, DATA, KEPT, LOAD, RESET, SHIFT, SLOTS, integration, residual_figures,
                               slot_start, step_figures)
 from felsa.deck import BenchError
-from felsa.shared import echoed
 
 VDD = 1.8
 BLIND_CURRENT = 1.72e-6
@@ -84,19 +83,3 @@ def test_step_windows_match_the_slots():
     begin, end = integration(KEPT)
     assert begin > slot_start(KEPT) + SHIFT + LOAD + RESET
     assert end == pytest.approx(slot_start(KEPT + 1))
-
-
-def test_echoed_value():
-    assert echoed(["let done", "felsa_value = 1.0034e-11", ""], "felsa_value") == pytest.approx(1.0034e-11)
-
-
-@pytest.mark.parametrize("lines", [
-    ["felsa_value = "],
-    ["Error: no such vector @c.xcolumn.xctia.xcint9.c1[capacitance]", "felsa_value = 0"],
-    ["felsa_value = 1e-11", "felsa_value = 2e-11"],
-    ["felsa_value = ten"],
-    [],
-])
-def test_echoed_value_refuses(lines):
-    with pytest.raises(BenchError):
-        echoed(lines, "felsa_value")

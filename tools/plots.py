@@ -18,7 +18,7 @@ from benches import ctia_linearity  # noqa: E402
 from benches.loops import loop_gain  # noqa: E402
 from felsa.dac import dac_figures  # noqa: E402
 from felsa.line import line_deviation  # noqa: E402
-from felsa.wrdata import read_table  # noqa: E402
+from felsa.ngspice_output import read_table  # noqa: E402
 from trim import noise_table  # noqa: E402
 
 SIZE = (6.0, 3.4)

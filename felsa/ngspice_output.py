@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wrdata.py   readers for ngspice tables and echoed values
+# ngspice_output.py   readers of ngspice tables and printed values
 # ----------------------------------------------------------------------------
 import math
 import re
@@ -45,19 +45,31 @@ def read_table(path, names):
     return vectors
 
 
-def read_echoed(path, name):
-    """Value of the last 'name = value' line of a run log."""
-    try:
-        with open(path) as handle:
-            values = re.findall(r"^%s = (\S*)\s*$" % re.escape(name), handle.read(), re.M)
-    except OSError as error:
-        raise ValueError("cannot read %s: %s" % (path, error)) from error
+def printed(text, name, only=False):
+    """Value of the last 'name = value' line of ngspice's output, or with
+    only set, of its one such line."""
+    values = re.findall(r"^\s*%s = (\S*)\s*$" % re.escape(name), text, re.M)
     if not values:
-        raise ValueError("%s has no %s" % (path, name))
+        raise ValueError("no %s was printed" % name)
+    if only and len(values) != 1:
+        raise ValueError("%s was printed %d times" % (name, len(values)))
     try:
         value = float(values[-1])
     except ValueError as error:
-        raise ValueError("%s gives %s = %r, not a number" % (path, name, values[-1])) from error
+        raise ValueError("%s = %r is not a number" % (name, values[-1])) from error
     if not math.isfinite(value):
-        raise ValueError("%s gives %s = %s" % (path, name, values[-1]))
+        raise ValueError("%s = %s is not finite" % (name, values[-1]))
     return value
+
+
+def read_printed(path, name):
+    """Value of the last 'name = value' line of a run log."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError("cannot read %s: %s" % (path, error)) from error
+    try:
+        return printed(text, name)
+    except ValueError as error:
+        raise ValueError("%s: %s" % (path, error)) from error

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# shared.py   ngspice shared library driven from Python
+# libngspice.py   ngspice shared library driven from Python
 # ----------------------------------------------------------------------------
 import ctypes
-import re
 import threading
 import time
 
 from felsa.deck import BenchError, errors
+from felsa.ngspice_output import printed
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 
@@ -103,10 +103,19 @@ class Simulator:
     def value(self, expression):
         """Real value of an ngspice expression in the current plot, such as a
         device parameter after the run."""
-        self.command("let felsa_value = %s" % expression)
+        # The output is read from before the let, because a let that fails
+        # leaves the previous value in place and says so only there.
         first = len(self.output)
+        self.command("let felsa_value = %s" % expression)
         self.command("echo felsa_value = $&felsa_value")
-        return echoed(self.output[first:], "felsa_value")
+        text = "\n".join(self.output[first:])
+        found = errors(text)
+        try:
+            if found:
+                raise ValueError("; ".join(found))
+            return printed(text, "felsa_value", only=True)
+        except ValueError as error:
+            raise BenchError("ngspice gave no value of %s: %s" % (expression, error)) from error
 
     def run(self, deck, log, startup=(), minutes=30):
         """Load the deck, run its .tran in the background and wait for it."""
@@ -136,15 +145,3 @@ class Simulator:
         if found or self.exited not in (None, 0):
             raise BenchError("ngspice failed: %s; see %s" % ("; ".join(found[:3]) or "exit %s" % self.exited, log))
 
-
-def echoed(lines, name):
-    """The number that ngspice echoed as 'name = value' in lines."""
-    text = "\n".join(lines)
-    found = errors(text)
-    values = re.findall(r"^\s*%s = (\S+)\s*$" % re.escape(name), text, re.M)
-    if found or len(values) != 1:
-        raise BenchError("ngspice gave no single %s: %s" % (name, "; ".join(found) or text.strip()[-200:]))
-    try:
-        return float(values[0])
-    except ValueError as error:
-        raise BenchError("ngspice gave %s = %s, not a number" % (name, values[0])) from error

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_wrdata.py   ngspice table and echoed value readers
+# test_ngspice_output.py   ngspice table and printed value readers
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
-from felsa.wrdata import read_echoed, read_table
+from felsa.ngspice_output import printed, read_printed, read_table
 
 TABLE = """ frequency       v(b)            v(b)            i(v1)           i(v1)
  1.00000000e+03  9.99960523e-01 -6.28293727e-03 -3.94768591e-08 -6.28293727e-06
@@ -46,20 +46,30 @@ def test_missing(tmp_path):
         read_table(path, ["v(x)"])
 
 
-def test_echoed_value_last_of_its_name(tmp_path):
+def test_printed_value_last_of_its_name(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("cint_farad = 1.0e-11\ncint_farad_total = 3\nxcint_farad = 4\ncint_farad = 1.13e-11\n")
-    assert read_echoed(path, "cint_farad") == pytest.approx(1.13e-11)
+    assert read_printed(path, "cint_farad") == pytest.approx(1.13e-11)
 
 
 @pytest.mark.parametrize("text", ["other = 1\n", "cint_farad = \n", "cint_farad = 1.0e-11x\n", "cint_farad = nan\n"])
-def test_echoed_value_missing_or_garbled(tmp_path, text):
+def test_printed_value_missing_or_garbled(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(ValueError):
-        read_echoed(path, "cint_farad")
+        read_printed(path, "cint_farad")
 
 
-def test_echoed_value_without_a_log(tmp_path):
+def test_printed_value_without_a_log(tmp_path):
     with pytest.raises(ValueError):
-        read_echoed(tmp_path / "run.log", "cint_farad")
+        read_printed(tmp_path / "run.log", "cint_farad")
+
+
+def test_printed_value_only_one():
+    assert printed("let done\nfelsa_value = 1.0034e-11\n", "felsa_value", only=True) == pytest.approx(1.0034e-11)
+
+
+@pytest.mark.parametrize("text", ["felsa_value = ", "felsa_value = 1e-11\nfelsa_value = 2e-11", "felsa_value = ten", ""])
+def test_printed_value_only_one_refuses(text):
+    with pytest.raises(ValueError):
+        printed(text, "felsa_value", only=True)
