@@ -13,6 +13,9 @@ CELL_NETS := $(CELLS)/spice/sky130_fd_sc_hd.spice
 
 export PDK_ROOT
 
+# recipes read PIPESTATUS
+SHELL := /bin/bash
+
 .PHONY: netlist test register-check
 
 netlist: build/trim_register.spice build/trim_register.v
@@ -54,7 +57,7 @@ COLD      := ss_cold,sf_cold,fs_cold,ff_cold_high,sf_cold_high,ss_passive_low
 HOT       := ff_hot_low,fs_hot_low,ss_hot,ff_passive_high
 DAC_SKEWS := sf_cold,fs_cold,fs_cold_high
 
-.PHONY: setup sequence signoff crossings trim
+.PHONY: setup sequence signoff crossings trim profile
 
 setup:
 	bash tools/setup.sh
@@ -66,6 +69,10 @@ sequence: netlist layout
 signoff: netlist layout
 	signoff run signoff/skim_core.toml
 	signoff run $(CONFIG)
+
+# runs and core-minutes by bench and fault, from the last signoff runs
+profile:
+	python3 tools/run_profile.py build/signoff
 
 # production trim at the slow corner: the model bench runs the trim bench's
 # operating points and the block benches on each sample, then the model trims
@@ -81,15 +88,21 @@ trim: netlist layout
 	python3 tools/trim.py build/trim --samples $(TRIM_SAMPLES)
 
 # crossings at their own temperature, then the trim DAC under mismatch at the
-# skewed sections; every figure and verdict is kept, failures too
+# skewed sections; every figure and verdict is kept, failures too, and the
+# target fails if any of the three runs did
 crossings: netlist layout
 	mkdir -p build/crossings
+	status=0; \
 	signoff sim $(REVIEW) $(CROSSED) --corner $(COLD) --at temp=-20 --samples 0 -j 4 \
-	  --out build/crossings/cold 2>&1 | tee build/crossings/cold.log
+	  --out build/crossings/cold 2>&1 | tee build/crossings/cold.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	signoff sim $(REVIEW) $(CROSSED) --corner $(HOT) --at temp=80 --samples 0 -j 4 \
-	  --out build/crossings/hot 2>&1 | tee build/crossings/hot.log
+	  --out build/crossings/hot 2>&1 | tee build/crossings/hot.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	signoff sim $(REVIEW) dac --corner $(DAC_SKEWS) --at temp=-20 --samples 20 -j 4 \
-	  --out build/crossings/dac_mismatch 2>&1 | tee build/crossings/dac_mismatch.log
+	  --out build/crossings/dac_mismatch 2>&1 | tee build/crossings/dac_mismatch.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Skimming core layout

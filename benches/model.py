@@ -12,12 +12,12 @@ import numpy as np
 from benches import trim
 from felsa import model
 from felsa.deck import BenchError, compose, run, signoff_environment
-from felsa.search import BITS, search_table
+from felsa.search import BITS
 from felsa.ngspice_output import read_table
 
-LOOP_TEMPS   = (27, -20, 80)
-MIRROR_CODES = (0, 1, 2, 4, 8)
 NOMINAL_CODE = 8
+LOOP_TEMPS   = (model.TRIM_TEMP, -20, 80)
+MIRROR_CODES = (0, 1, 2, 4, NOMINAL_CODE)
 BAND         = (10, 10e3)
 LOOPS_TABLE  = "loops.txt"
 MIRROR_TABLE = "mirror.txt"
@@ -45,18 +45,19 @@ def _table_lines(table, vectors, first):
 def control(vdd, temp):
     lines = [".control", "set wr_singlescale"]
 
-    # bias loops at the nominal code
-    lines += trim.code_lines(NOMINAL_CODE, vdd)
-    for index, loop_temp in enumerate(LOOP_TEMPS):
-        lines += ["option temp=%g" % loop_temp, "op", "let temperature = %g" % loop_temp]
-        lines += _table_lines(LOOPS_TABLE, "temperature v(vbias) v(bol_act) v(bol_blind) "
-                              "i(v.xbol.vactive) i(v.xbol.vblind)", index == 0)
-
-    # mirror and legs at the trim temperature
+    # mirror and legs at the trim temperature, nominal code last
     lines.append("option temp=%g" % model.TRIM_TEMP)
     for index, code in enumerate(MIRROR_CODES):
         lines += trim.code_lines(code, vdd) + ["op", "let code = %d" % code]
         lines += _table_lines(MIRROR_TABLE, "code i(vx) i(v.xbol.vactive) i(v.xbol.vblind)", index == 0)
+
+    # bias loops at the nominal code, the first point being the mirror's last
+    for index, loop_temp in enumerate(LOOP_TEMPS):
+        if index:
+            lines += ["option temp=%g" % loop_temp, "op"]
+        lines.append("let temperature = %g" % loop_temp)
+        lines += _table_lines(LOOPS_TABLE, "temperature v(vbias) v(bol_act) v(bol_blind) "
+                              "i(v.xbol.vactive) i(v.xbol.vblind)", index == 0)
 
     # CTIA integrating at the corner temperature, nominal code
     lines += ["option temp=%g" % temp, "alter vreset dc=0"] + trim.code_lines(NOMINAL_CODE, vdd)
@@ -190,12 +191,12 @@ def noise_by_block(log, core):
 # Agreement
 # ----------------------------------------------------------------------------
 
-def agreement(parameters, ratio, measured):
-    """Largest disagreement at the transistor search's code, in % of i_b,
-    and the model's own choice of code."""
-    kept = search_table(measured[trim.TRIM_TEMP]).kept
-    errors = {temp: model.residual_pct(parameters, ratio, kept, temp) - measured[temp][kept] for temp in measured}
-    return kept, model.trim_code(parameters, ratio), errors
+def agreement(parameters, ratio, trimmed):
+    """Disagreement at the transistor search's code at each temperature, in %
+    of i_b, and the model's own choice of code."""
+    errors = {temp: model.residual_pct(parameters, ratio, trimmed.kept, temp) - residual
+              for temp, residual in trimmed.residuals.items()}
+    return trimmed.kept, model.trim_code(parameters, ratio), errors
 
 
 def main():
@@ -204,7 +205,7 @@ def main():
     folder = environment["folder"]
 
     # transistor trim, the trim bench's own run
-    measured = trim.search(environment, ratio)
+    trimmed = trim.search(environment, ratio)
 
     # block benches on the same draw
     deck = compose("Felsa model parameters, block benches on the column netlist",
@@ -225,7 +226,7 @@ def main():
         blocks, total = noise_by_block(log, core)
         values["noise_a"] = blocks
         parameters = model.Parameters(**values)
-        kept, own, errors = agreement(parameters, ratio, measured)
+        kept, own, errors = agreement(parameters, ratio, trimmed)
     except ValueError as error:
         raise BenchError(str(error)) from error
 
@@ -233,8 +234,8 @@ def main():
     (folder / PARAMETERS).write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER"), "seed": environment["seed"], "ratio": ratio,
         "parameters": values, "code": kept, "model_code": own,
-        "transistor_pct": {str(temp): measured[temp][kept] for temp in measured},
-        "model_pct": {str(temp): measured[temp][kept] + errors[temp] for temp in measured},
+        "transistor_pct": {str(temp): residual for temp, residual in trimmed.residuals.items()},
+        "model_pct": {str(temp): residual + errors[temp] for temp, residual in trimmed.residuals.items()},
     }, indent=1) + "\n")
 
     print("error_pct = %.4f" % max(abs(error) for error in errors.values()))

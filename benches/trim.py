@@ -2,18 +2,18 @@
 # trim.py   trim at 27 C, residual at -20 C and 80 C
 # ----------------------------------------------------------------------------
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
-from felsa.deck import BenchError, compose, run, signoff_environment
-from felsa.search import BITS, CODES, residual_lsb, search_table, worst
-from felsa.ngspice_output import read_table
+from felsa.deck import BenchError, compose, signoff_environment, startup
+from felsa.libngspice import Session
+from felsa.search import BITS, Search, residual_lsb, worst
 
 TRIM_TEMP   = 27
 CHECK_TEMPS = (-20, 80)
 SPREAD      = 0.03
 LIMIT_LSB   = 1.0
-TABLE       = "trim.txt"
 
 CIRCUIT = """
 * references, bolometers and loads
@@ -44,38 +44,46 @@ def code_lines(code, vdd):
     return ["alter v.xcode.vcode%d dc=%g" % (bit, vdd * (code >> bit & 1)) for bit in range(BITS)]
 
 
-def control(vdd):
-    # The code sources are altered in place rather than through alterparam and
-    # reset, so that the circuit is never parsed again within the sample.
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "unset appendwrite"]
-    for temp in (TRIM_TEMP, *CHECK_TEMPS):
-        lines.append("option temp=%g" % temp)
-        for code in range(CODES):
-            lines += code_lines(code, vdd)
-            lines += ["op", "let temperature = %g" % temp, "let code = %d" % code,
-                      "wrdata %s temperature code i(vx) i(v.xbol.vblind)" % TABLE,
-                      "set appendwrite", "unset wr_vecnames"]
-    lines.append(".endc")
-    return "\n".join(lines)
+class Trim(NamedTuple):
+    kept: int
+    trials: dict     # residual in LSB at each code measured at 27 C
+    residuals: dict  # residual in LSB at the kept code, at 27 C, -20 C and 80 C
 
 
-def residuals(table, temp):
-    """Residual in LSB at every code, at one temperature."""
-    rows = np.nonzero(np.isclose(table["temperature"], temp))[0]
-    if len(rows) != CODES or not np.array_equal(table["code"][rows], np.arange(CODES)):
-        raise BenchError("%s lacks the sixteen codes at %g C" % (TABLE, temp))
-    return [residual_lsb(table["i(vx)"][k], table["i(v.xbol.vblind)"][k]) for k in rows]
+def trim(measure):
+    """The tester's search at 27 C, then the kept code at -20 C and 80 C.
+    measure(code, temp) gives the residual in LSB, and is asked once for each
+    code and temperature."""
+    tester = Search()
+    trials = {}
+    while tester.trial is not None:
+        code = tester.trial
+        if code not in trials:
+            trials[code] = measure(code, TRIM_TEMP)
+        tester.record(trials[code])
+    residuals = {TRIM_TEMP: trials[tester.kept]}
+    residuals.update((temp, measure(tester.kept, temp)) for temp in CHECK_TEMPS)
+    return Trim(tester.kept, trials, residuals)
 
 
 def search(environment, ratio):
-    """Residual in LSB at every code, at 27 C, -20 C and 80 C, from one run
-    of the trim deck."""
+    """The trim on the transistors of one sample, one operating point at a
+    time in the shared library."""
     deck = compose("Felsa trim search, operating points at 27 C, -20 C and 80 C",
-                   CIRCUIT.format(ratio=ratio) + "\n" + control(environment["vdd"]), environment, column="column_op")
-    run(deck, "trim", environment, outputs=[TABLE])
+                   CIRCUIT.format(ratio=ratio), environment, column="column_op")
+    path = environment["folder"] / "trim.sp"
+    path.write_text(deck)
+    session = Session(str(path), environment["folder"] / "trim.log", startup())
+    vdd = environment["vdd"]
+
+    def measure(code, temp):
+        # The code sources are altered in place rather than through
+        # alterparam and reset, so that the circuit is never parsed again.
+        session.commands(["option temp=%g" % temp, *code_lines(code, vdd), "op"])
+        return residual_lsb(session.value("i(vx)"), session.value("i(v.xbol.vblind)"))
+
     try:
-        table = read_table(environment["folder"] / TABLE, ["temperature", "code", "i(vx)", "i(v.xbol.vblind)"])
-        return {temp: residuals(table, temp) for temp in (TRIM_TEMP, *CHECK_TEMPS)}
+        return trim(measure)
     except ValueError as error:
         raise BenchError(str(error)) from error
 
@@ -83,23 +91,21 @@ def search(environment, ratio):
 def main():
     environment = signoff_environment()
     ratio = bolometer_ratio(environment["seed"])
-    measured = search(environment, ratio)
-
+    trimmed = search(environment, ratio)
+    cold, hot = (trimmed.residuals[temp] for temp in CHECK_TEMPS)
     try:
-        trim = measured[TRIM_TEMP]
-        kept = search_table(trim).kept
-        cold, hot = (measured[temp][kept] for temp in CHECK_TEMPS)
         worst_lsb = worst([cold, hot])
     except ValueError as error:
         raise BenchError(str(error)) from error
 
     print("pass = %d" % (abs(worst_lsb) <= LIMIT_LSB))
     print("worst_lsb = %.4f" % worst_lsb)
-    print("code = %d" % kept)
-    print("trim_lsb = %.4f" % trim[kept])
+    print("code = %d" % trimmed.kept)
+    print("trim_lsb = %.4f" % trimmed.residuals[TRIM_TEMP])
     print("cold_lsb = %.4f" % cold)
     print("hot_lsb = %.4f" % hot)
     print("u_pct = %.4f" % (100 * (ratio - 1)))
+    print("operating_points = %d" % (len(trimmed.trials) + len(CHECK_TEMPS)))
 
 
 if __name__ == "__main__":

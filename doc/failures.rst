@@ -198,6 +198,17 @@ same breakpoint corners as the rising ones, and the delay reads 0.96 ns. The
 stage takes a bit that settled half a period earlier, so the coarse steps did
 not move a bit, only the measured delay.
 
+3.7 Shared-library value kept from a failed let
+-----------------------------------------------
+
+The shared-library driver reads a value by letting a vector and echoing it.
+It searched for errors only in the output of the echo, while a let that fails
+reports its error and leaves the vector with its earlier value. An expression
+that named no device therefore returned the previous figure without an error.
+The driver now reads the output from before the let, and a test asks for an
+unknown capacitor after a known one and must fail. No bench had given a wrong
+figure through it, because each one read a single value after its run.
+
 4. Drawn skimming core
 ======================
 

@@ -145,3 +145,25 @@ class Simulator:
         if found or self.exited not in (None, 0):
             raise BenchError("ngspice failed: %s; see %s" % ("; ".join(found[:3]) or "exit %s" % self.exited, log))
 
+
+
+class Session(Simulator):
+    """A deck held in the library for analyses that Python chooses one at a
+    time, such as the operating points of a search."""
+
+    def __init__(self, deck, log, startup=(), library=LIBRARY):
+        super().__init__(lambda name, moment: 0.0, lambda values: None, library)
+        self.log = log
+        self.commands([*startup, "source %s" % deck])
+
+    def commands(self, lines):
+        """Run control lines in order; any ngspice error among their output fails."""
+        first = len(self.output)
+        try:
+            for line in lines:
+                self.command(line)
+        finally:
+            self.log.write_text("".join(line + "\n" for line in self.output))
+        found = errors("\n".join(self.output[first:]))
+        if found or self.exited not in (None, 0):
+            raise BenchError("ngspice failed: %s; see %s" % ("; ".join(found[:3]) or "exit %s" % self.exited, self.log))

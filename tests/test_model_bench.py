@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from benches import model as bench
+from benches import trim
 from felsa import model
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -127,9 +128,10 @@ def test_noise_without_a_total_or_with_a_stranger_fails():
 # ----------------------------------------------------------------------------
 
 def measured_from(parameters, ratio, shift=None):
+    """The trim bench's search on a column that the model describes, each
+    temperature shifted by shift LSB."""
     shift = shift or {}
-    return {temp: [model.residual_pct(parameters, ratio, code, temp) + shift.get(temp, 0.0) for code in range(16)]
-            for temp in (27, -20, 80)}
+    return trim.trim(lambda code, temp: model.residual_pct(parameters, ratio, code, temp) + shift.get(temp, 0.0))
 
 
 def test_agreement_at_the_transistor_code():
