@@ -19,7 +19,6 @@ UNRESET   = 12e-6
 START     = 60e-6
 EDGE      = 5e-9
 CLOCK     = 1e-6
-DATA      = 0.2e-6
 SHIFT     = 4 * CLOCK
 LOAD      = CLOCK
 RESET     = 5e-6
@@ -28,7 +27,8 @@ SLOT      = SHIFT + LOAD + RESET + INTEGRATE
 SLOTS     = 8
 KEPT      = SLOTS - 2
 SETTLE    = 1e-6
-STEP_MAX  = 0.2e-6
+STEP_MAX  = 2e-6
+NEAR      = 1e-15  # ngspice lands within a few ulps of a breakpoint, on either side
 
 RATIO     = 1 / 1.027
 SWING     = (0.35, 1.25)
@@ -99,7 +99,7 @@ class Tester:
             start = slot_start(slot)
             for k in range(5):
                 self.edges["vclk"] += [(start + (k + 0.5) * CLOCK, 1), (start + (k + 1) * CLOCK, 0)]
-            self.edges["vload"] += [(start + SHIFT + DATA, 1), (start + SHIFT + CLOCK - DATA, 0)]
+            self.edges["vload"] += [(start + SHIFT, 1), (start + SHIFT + LOAD, 0)]
             if slot:
                 self.edges["vreset"].append((start + SHIFT + LOAD, 1))
             self.edges["vreset"].append((start + SHIFT + LOAD + RESET, 0))
@@ -107,13 +107,13 @@ class Tester:
     # stimulus
     def corners(self):
         """Breakpoints: every edge, the guard across both clock edges, and the reads."""
-        times = {0.0}
+        times = {0.0, RAMP}
         for edges in self.edges.values():
             for moment, _ in edges:
                 times |= {moment, moment + EDGE}
         for slot in range(SLOTS):
-            for bit in range(4):
-                moment = slot_start(slot) + DATA + bit * CLOCK
+            for bit in range(5):
+                moment = slot_start(slot) + bit * CLOCK
                 times |= {moment, moment + EDGE}
             times |= set(integration(slot))
         for moment, _ in self.edges["vclk"]:
@@ -138,10 +138,13 @@ class Tester:
         return self.supply(moment) * self.level(self.edges[name], moment)
 
     def data_edges(self, moment):
-        slot = min(int((moment - START) // SLOT), SLOTS - 1) if moment > START else -1
-        while len(self.codes) <= slot and moment > slot_start(len(self.codes)) + DATA / 2:
+        """Serial data, each bit from the falling edge before the rising edge
+        that takes it and the MSB half a period before the first. A code is
+        chosen at the first moment past its slot's start, which is a
+        breakpoint, so the integration that ended there has been simulated."""
+        while len(self.codes) < SLOTS and moment > slot_start(len(self.codes)) + NEAR:
             self.next_code()
-            start = slot_start(len(self.codes) - 1) + DATA
+            start = slot_start(len(self.codes) - 1)
             self.sdi += [(start + bit * CLOCK, self.codes[-1] >> (3 - bit) & 1) for bit in range(4)]
             self.sdi.append((start + SHIFT, 0))
         return self.sdi
@@ -153,7 +156,7 @@ class Tester:
             self.data.setdefault(name, []).append(value)
 
     def read(self, name, moment):
-        if not self.time or self.time[-1] < moment:
+        if not self.time or self.time[-1] < moment - NEAR:
             raise BenchError("vout at %.3f us is asked for before it was simulated" % (moment * 1e6))
         return float(np.interp(moment, self.time, self.data[name]))
 

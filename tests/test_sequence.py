@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from benches import sequence
-from benches.sequence import (BLIND, CODE_PINS, DATA, KEPT, LOAD, RESET, SHIFT, SLOTS, integration, residual_figures,
-                              slot_start, step_figures)
+from benches.sequence import (BLIND, CLOCK, CODE_PINS, EDGE, KEPT, LOAD, RESET, SHIFT, SLOTS, integration,
+                              residual_figures, slot_start, step_figures)
 from felsa.deck import BenchError
 
 VDD = 1.8
@@ -21,7 +21,7 @@ def simulate(offset, gain=1.0, points=300):
     tester = sequence.Tester(VDD)
     lsb_slope = 0.01 * BLIND_CURRENT / CINT
     for slot in range(SLOTS):
-        tester.data_edges(slot_start(slot) + DATA)
+        tester.data_edges(slot_start(slot) + EDGE)
         code = tester.codes[slot]
         released = slot_start(slot) + SHIFT + LOAD + RESET
         for moment in np.linspace(slot_start(slot), slot_start(slot + 1), points)[1 if slot else 0:]:
@@ -83,3 +83,36 @@ def test_step_windows_match_the_slots():
     begin, end = integration(KEPT)
     assert begin > slot_start(KEPT) + SHIFT + LOAD + RESET
     assert end == pytest.approx(slot_start(KEPT + 1))
+
+
+def test_data_changes_on_falling_clock_edges():
+    # MSB half a period before the first rising edge, then one bit a falling edge
+    tester = simulate(10.3)
+    falling = {moment for moment, level in tester.edges["vclk"] if level == 0}
+    for slot in range(SLOTS):
+        start = slot_start(slot)
+        edges = [edge for edge in tester.sdi if start <= edge[0] < start + SHIFT + LOAD]
+        assert [moment for moment, _ in edges] == pytest.approx([start + bit * CLOCK for bit in range(5)])
+        assert all(moment in falling for moment, _ in edges[1:])
+        assert [level for _, level in edges] == [tester.codes[slot] >> (3 - bit) & 1 for bit in range(4)] + [0]
+
+
+def test_code_chosen_only_after_its_slot_begins():
+    tester = sequence.Tester(VDD)
+    tester.data_edges(slot_start(0))
+    assert tester.codes == []
+    tester.data_edges(slot_start(0) + 1e-12)
+    assert tester.codes == [8]
+    with pytest.raises(BenchError):
+        tester.data_edges(slot_start(1) + 1e-12)
+
+
+def test_read_takes_a_point_a_few_ulps_short_of_the_moment():
+    # ngspice can land just short of a breakpoint such as a slot's start
+    tester = sequence.Tester(VDD)
+    moment = slot_start(1)
+    for time in (moment - 1e-6, np.nextafter(np.nextafter(moment, 0), 0)):
+        tester.point({"time": time, "vout": VCM})
+    assert tester.read("vout", moment) == VCM
+    with pytest.raises(BenchError):
+        tester.read("vout", moment + 1e-12)
