@@ -11,40 +11,71 @@ Xbol     vdd bol_act bol_blind felsa_bolometers ratio={1/1.03}
 Cout     vout     0 1p
 Csdo     trim_sdo 0 5f
 
-* register: reset, shift the code MSB first, load on the fifth edge
+* register: reset, then two loads of four bits MSB first
+* Code 11 is shifted from 60.5 us and loaded on the fifth rising edge at 65 us.
+* Its neighbour is shifted 60 us later. Data changes on the falling edges.
 .param bit3=1 bit2=0 bit1=1 bit0=1
 Vrst     rst_drive  0 pwl(0 0 12u 0 12.005u {vdd})
 Rrst     rst_drive  trim_rst_n 1k
-Vclk     clk_drive  0 pulse(0 {vdd} 61u 5n 5n 495n 1u 5)
+Vclk     clk_drive  clk_second pulse(0 {vdd} 61u 5n 5n 495n 1u 5)
+Vclk2    clk_second 0          pulse(0 {vdd} 121u 5n 5n 495n 1u 5)
 Rclk     clk_drive  trim_clk 1k
-Vsdi     sdi_drive  0 pwl(0 0 60.5u 0 60.505u {vdd*bit3} 61.5u {vdd*bit3} 61.505u {vdd*bit2}
-+                     62.5u {vdd*bit2} 62.505u {vdd*bit1} 63.5u {vdd*bit1} 63.505u {vdd*bit0}
-+                     64.5u {vdd*bit0} 64.505u 0)
-Rsdi     sdi_drive  trim_sdi 1k
-Vload    load_drive 0 pwl(0 0 64.5u 0 64.505u {vdd} 65.5u {vdd} 65.505u 0)
+Vload    load_drive 0 pwl(0 0 64.5u 0 64.505u {vdd} 65.5u {vdd} 65.505u 0
++                         124.5u 0 124.505u {vdd} 125.5u {vdd} 125.505u 0)
 Rload    load_drive trim_load 1k
 
+* serial data
+* The neighbour is code 12 or code 10, which differ only in their middle two
+* bits. Each of those bits comes from its own source through Esdi2 or Esdi1,
+* and the control block sets one of the two gains to 1 once the first
+* integration has ended. Left at 0, both give code 8, which the post script
+* refuses as no neighbour.
+Vsdi     sdi_common 0 pwl(0 0 60.5u 0 60.505u {vdd*bit3} 61.5u {vdd*bit3} 61.505u {vdd*bit2}
++                         62.5u {vdd*bit2} 62.505u {vdd*bit1} 63.5u {vdd*bit1} 63.505u {vdd*bit0}
++                         64.5u {vdd*bit0} 64.505u 0
++                         120.5u 0 120.505u {vdd} 121.5u {vdd} 121.505u 0)
+Vbit2    sdi_bit2   0 pwl(0 0 121.5u 0 121.505u {vdd} 122.5u {vdd} 122.505u 0)
+Vbit1    sdi_bit1   0 pwl(0 0 122.5u 0 122.505u {vdd} 123.5u {vdd} 123.505u 0)
+Esdi2    sdi_two    sdi_common sdi_bit2 0 0
+Esdi1    sdi_drive  sdi_two    sdi_bit1 0 0
+Rsdi     sdi_drive  trim_sdi 1k
+
+* CTIA: reset rides the supply ramp and is released at 70 us, then reset
+* again from 119 us to 130 us around the second load
+Vreset   reset_drive 0 pwl(0 0 10u {vdd} 70u {vdd} 70.005u 0
++                          119u 0 119.005u {vdd} 130u {vdd} 130.005u 0)
+Rreset   reset_drive ctia_reset 1k
 
 * timestep guard
 * Every PWL corner is a breakpoint, after which ngspice takes short steps. The
-* corners span 1.5 to 12 ns into each rising and each falling clock edge, so
-* that the step stays below the flops' internal delays at every corner; a
-* longer step lets data race through a flop within one edge.
-Vstep    step 0 pwl(0 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0
-+                    4.25n 0 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0 6.25n 0 6.5n 0 6.75n 0
-+                    7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 8.25n 0 8.5n 0 8.75n 0 9n 0 9.25n 0 9.5n 0
-+                    9.75n 0 10n 0 10.25n 0 10.5n 0 10.75n 0 11n 0 11.25n 0 11.5n 0 11.75n 0 12n 0
-+                    501.5n 0 501.75n 0 502n 0 502.25n 0 502.5n 0 502.75n 0 503n 0 503.25n 0
-+                    503.5n 0 503.75n 0 504n 0 504.25n 0 504.5n 0 504.75n 0 505n 0 505.25n 0
-+                    505.5n 0 505.75n 0 506n 0 506.25n 0 506.5n 0 506.75n 0 507n 0 507.25n 0
-+                    507.5n 0 507.75n 0 508n 0 508.25n 0 508.5n 0 508.75n 0 509n 0 509.25n 0
-+                    509.5n 0 509.75n 0 510n 0 510.25n 0 510.5n 0 510.75n 0 511n 0 511.25n 0
-+                    511.5n 0 511.75n 0 512n 0 1u 0) td=61u r=0
-Rstep    step 0 1meg
+* corners span 1.5 to 12 ns into an edge, so that the step stays below the
+* flops' internal delays at every corner; a longer step lets data race
+* through a flop within one edge. Only the ten edges of each clock burst get
+* them, and the rest of the run takes steps of up to 2 us.
+.subckt guard_edge at=0
+Vcorners corners 0 pwl(1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0
++                      4n 0 4.25n 0 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0 6.25n 0
++                      6.5n 0 6.75n 0 7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 8.25n 0 8.5n 0 8.75n 0
++                      9n 0 9.25n 0 9.5n 0 9.75n 0 10n 0 10.25n 0 10.5n 0 10.75n 0 11n 0
++                      11.25n 0 11.5n 0 11.75n 0 12n 0) td={at}
+Rcorners corners 0 1meg
+.ends
 
-* CTIA: reset rides the supply ramp, released at 70 us
-Vreset   reset_drive 0 pwl(0 0 10u {vdd} 70u {vdd} 70.005u 0)
-Rreset   reset_drive ctia_reset 1k
+.subckt guard_burst at=0
+Xedge1   guard_edge at={at}
+Xedge2   guard_edge at={at+0.5u}
+Xedge3   guard_edge at={at+1u}
+Xedge4   guard_edge at={at+1.5u}
+Xedge5   guard_edge at={at+2u}
+Xedge6   guard_edge at={at+2.5u}
+Xedge7   guard_edge at={at+3u}
+Xedge8   guard_edge at={at+3.5u}
+Xedge9   guard_edge at={at+4u}
+Xedge10  guard_edge at={at+4.5u}
+.ends
+
+Xkept    guard_burst at=61u
+Xother   guard_burst at=121u
 
 Xcolumn  vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset trim_clk trim_sdi trim_load
 +        trim_rst_n trim_sdo vout felsa_column
@@ -55,7 +86,28 @@ Xcolumn  vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset trim_clk trim_sdi tr
 set wr_singlescale
 set wr_vecnames
 save vout vdd bol_act bol_blind v.xbol.vblind#branch xcolumn.code3 xcolumn.code2 xcolumn.code1 xcolumn.code0
-tran 20n 125u
+
+* first integration, 72 to 118 us
+* The run stops at its first point past 118 us. The next breakpoint is the
+* CTIA reset at 119 us, and the first bit that depends on the choice is
+* shifted at 121.5 us.
+stop when time > 118u
+tran 20n 180u 0 2u
+
+* neighbour toward vcm
+* Code 12 where code 11's integration fell and code 10 where it rose, so the
+* second integration needs at most one LSB of swing. The post script checks
+* the step of the two integrations against 0.01 i_b t / Cint. The stop is
+* deleted before the run resumes, or it would stop again at every point.
+meas tran kept_begin_v find v(vout) at=72u
+meas tran kept_end_v find v(vout) at=118u
+if kept_begin_v > kept_end_v
+  alter esdi2 gain = 1
+else
+  alter esdi1 gain = 1
+end
+delete all
+resume
 
 * Cint at this corner, from its eight kit capacitors
 let cint1 = @c.xcolumn.xctia.xcint1.c1[capacitance]
@@ -69,26 +121,5 @@ let cint8 = @c.xcolumn.xctia.xcint8.c1[capacitance]
 let cint = cint1 + cint2 + cint3 + cint4 + cint5 + cint6 + cint7 + cint8
 echo "cint_farad = $&cint"
 wrdata column.txt v(vout) v(vdd) v(bol_act) v(bol_blind) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
-
-* neighbour toward vcm
-* Code 12 where code 11's run fell and code 10 where it rose, so the second
-* run needs at most one LSB of swing. The post script checks the step of the
-* two integrations against 0.01 i_b t / Cint.
-meas tran kept_begin_v find v(vout) at=72u
-meas tran kept_end_v find v(vout) at=118u
-if kept_begin_v > kept_end_v
-  alterparam bit3 = 1
-  alterparam bit2 = 1
-  alterparam bit1 = 0
-  alterparam bit0 = 0
-else
-  alterparam bit3 = 1
-  alterparam bit2 = 0
-  alterparam bit1 = 1
-  alterparam bit0 = 0
-end
-reset
-tran 20n 125u
-wrdata step.txt v(vout) v(vdd) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
 .endc
 .end

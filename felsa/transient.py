@@ -15,7 +15,8 @@ def waveform(time, values):
 
 
 def settling_time(time, values, target, band):
-    """First time after which values stay within band of target to the end."""
+    """First time after which values stay within band of target to the end,
+    interpolated between the last point outside and the next."""
     time, values = waveform(time, values)
     outside = np.nonzero(np.abs(values - target) > band)[0]
     if outside.size == 0:
@@ -23,7 +24,12 @@ def settling_time(time, values, target, band):
     last = outside[-1]
     if last == time.size - 1:
         raise ValueError("waveform has not settled by the end of the run")
-    return time[last + 1]
+
+    # The step after a quiet stretch can be long, so the crossing of the
+    # band's edge is found on the line between the two points.
+    edge = target + np.copysign(band, values[last] - target)
+    share = (values[last] - edge) / (values[last] - values[last + 1])
+    return time[last] + share * (time[last + 1] - time[last])
 
 
 def slope(time, values, start, stop):

@@ -58,8 +58,6 @@ def test_ctia_missing_phase_fails(tmp_path):
 # ----------------------------------------------------------------------------
 NAMES = ["v(vout)", "v(vdd)", "v(bol_act)", "v(bol_blind)", "i(v.xbol.vblind)",
          "v(xcolumn.code3)", "v(xcolumn.code2)", "v(xcolumn.code1)", "v(xcolumn.code0)"]
-STEP_NAMES = ["v(vout)", "v(vdd)", "i(v.xbol.vblind)",
-              "v(xcolumn.code3)", "v(xcolumn.code2)", "v(xcolumn.code1)", "v(xcolumn.code0)"]
 BLIND = 0.585e-6
 
 
@@ -69,28 +67,33 @@ def write_table(path, names, columns):
 
 
 def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, vout_start=0.8,
-                 other=None, step=1.0, scale=1.0):
-    """Both runs of the column bench. The neighbour's residual differs from
-    the kept code's by step LSB toward vcm, and scale multiplies every vout
-    slope, as a Cint smaller than its kit capacitors would."""
-    time = np.linspace(0, 125e-6, 12501)
+                 other=None, step=1.0, scale=1.0, end=180e-6, middle=None):
+    """One run of the column bench: code loaded at 65 us and released at
+    70 us, then its neighbour loaded at 125 us and released at 130 us. The
+    neighbour's residual differs from the kept code's by step LSB toward vcm,
+    scale multiplies every vout slope, as a Cint smaller than its kit
+    capacitors would, and middle puts a pin of the second load at mid-rail."""
+    time = np.linspace(0, end, int(round(end / 10e-9)) + 1)
     vdd = np.full(time.size, 1.62)
     bias = 0.5 * (1 - np.exp(-np.clip(time - settle + 5e-6, 0, None) / 0.5e-6))
     bias[time < settle - 5e-6] = 0
-    integrating = np.clip(time - 70e-6, 0, None)
     blind = np.full(time.size, BLIND)
-
-    def vout(current):
-        return np.where(time < 70e-6, vout_start, vout_start - scale * current * integrating / cint)
-
-    def pins(held):
-        return [vdd * ((held >> bit) & 1) for bit in (3, 2, 1, 0)]
 
     if other is None:
         other = code + 1 if residual > 0 else code - 1
     second = residual - (other - code) * step * 0.01 * BLIND
-    write_table(folder / "column.txt", NAMES, [time, vout(residual), vdd, vdd - bias, vdd - bias, blind] + pins(code))
-    write_table(folder / "step.txt", STEP_NAMES, [time, vout(second), vdd, blind] + pins(other))
+    vout = np.full(time.size, vout_start)
+    for current, released, reset in ((residual, 70e-6, 119e-6), (second, 130e-6, np.inf)):
+        integrating = (time >= released) & (time < reset)
+        vout[integrating] -= scale * current * (time[integrating] - released) / cint
+
+    pins = []
+    for bit in (3, 2, 1, 0):
+        level = np.where(time < 125e-6, (code >> bit) & 1, (other >> bit) & 1) * vdd
+        if middle == bit:
+            level[time >= 125e-6] = 0.5 * 1.62
+        pins.append(level)
+    write_table(folder / "column.txt", NAMES, [time, vout, vdd, vdd - bias, vdd - bias, blind] + pins)
     (folder / "run.log").write_text("cint_farad = %.6e\n" % cint)
 
 
@@ -121,6 +124,8 @@ def test_column_step_both_ways(tmp_path, residual, other, step):
     assert float(printed["step_ratio"]) == pytest.approx(step, rel=2e-3)
     # 2 nA over 46 us on 11.3 pF
     assert float(printed["kept_fall_mv"]) == pytest.approx(1e3 * residual * 46e-6 / 11.3e-12, rel=2e-3)
+    second = residual - (other - 11) * step * 0.01 * BLIND
+    assert float(printed["neighbour_fall_mv"]) == pytest.approx(1e3 * second * 46e-6 / 11.3e-12, rel=2e-3)
 
 
 @pytest.mark.parametrize("scale, ratio", [(0.0, 0.0), (2.0, 2.0), (0.5, 0.5)])
@@ -140,7 +145,7 @@ def test_column_flat_vout_steps_down(tmp_path):
     assert float(printed["step_ratio"]) == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("change", [{"code": 7}, {"residual": 200e-9}, {"settle": 130e-6},
+@pytest.mark.parametrize("change", [{"code": 7}, {"residual": 200e-9}, {"settle": 185e-6},
                                     {"residual": 2e-9, "other": 10}, {"other": 13}, {"other": 11}])
 def test_column_refuses(tmp_path, change):
     write_column(tmp_path, **change)
@@ -155,14 +160,18 @@ def test_column_missing_capacitance_fails(tmp_path):
     assert code != 0
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_column_damaged_second_run_fails(tmp_path, damage):
+@pytest.mark.parametrize("damage", [{"end": 150e-6}, {"end": 177e-6}, {"middle": 2}, {"middle": 1}])
+def test_column_unfinished_or_undecided_second_load_fails(tmp_path, damage):
+    # a run cut short, or a second load left at mid-rail by a missing choice
+    write_column(tmp_path, **damage)
+    code, printed = run_post("benches.column", tmp_path)
+    assert code != 0 and "step_ratio" not in printed
+
+
+def test_column_garbled_record_fails(tmp_path):
     write_column(tmp_path)
-    if damage == "missing":
-        (tmp_path / "step.txt").unlink()
-    else:
-        text = (tmp_path / "step.txt").read_text().split("\n")
-        text[40] = text[40].replace("e-", "x-", 1)
-        (tmp_path / "step.txt").write_text("\n".join(text))
+    text = (tmp_path / "column.txt").read_text().split("\n")
+    text[14000] = text[14000].replace("e-", "x-", 1)
+    (tmp_path / "column.txt").write_text("\n".join(text))
     code, printed = run_post("benches.column", tmp_path)
     assert code != 0 and "step_ratio" not in printed

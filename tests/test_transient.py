@@ -15,11 +15,26 @@ def test_settling_of_exponential():
 
 
 def test_settling_takes_last_excursion():
+    # each crossing of the band's edge at 0.9 lies 0.9 of the way from 0 to 1
     time = np.linspace(0, 10, 11)
     values = np.array([0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1.0])
-    assert settling_time(time, values, 1.0, 0.1) == 5
+    assert settling_time(time, values, 1.0, 0.1) == pytest.approx(4.9)
     values = np.array([1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1.0])
-    assert settling_time(time, values, 1.0, 0.1) == 4
+    assert settling_time(time, values, 1.0, 0.1) == pytest.approx(3.9)
+
+
+def test_settling_from_above_and_across_the_target():
+    time = np.linspace(0, 4, 5)
+    assert settling_time(time, np.array([2.0, 1.5, 1.05, 1, 1]), 1.0, 0.1) == pytest.approx(1 + 0.4 / 0.45)
+    # an overshoot from below to inside the band crosses the lower edge
+    assert settling_time(time, np.array([0.0, 0.5, 1.05, 1, 1]), 1.0, 0.1) == pytest.approx(1 + 0.4 / 0.55)
+
+
+def test_settling_on_coarse_steps():
+    # the exponential of test_settling_of_exponential on 1 us steps
+    time = np.arange(0, 101) * 1e-6
+    values = 0.5 * (1 - np.exp(-time / 5e-6))
+    assert settling_time(time, values, 0.5, 2.5e-3) == pytest.approx(26.49e-6, abs=0.05e-6)
 
 
 def test_settling_never():
