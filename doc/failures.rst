@@ -142,8 +142,8 @@ The column bench at ss (1.62 V, -20 C) then loaded code 7 in place of 11. At
 the falling clock edge before the load edge, 2 ns steps let data race through
 the flops, so the shift register moved one place while trim_load rose. The
 column bench and the sequence bench now put breakpoints every 0.25 ns from
-1.5 to 12 ns into both edges of every clock period, and the column bench loads
-code 11 at tt, ss and ff.
+1.5 to 12 ns into both edges of every clock period in which the register is
+clocked, and the column bench loads code 11 at tt, ss and ff.
 
 3.2 Shared-library runs without the start-up file
 -------------------------------------------------
@@ -208,6 +208,35 @@ that named no device therefore returned the previous figure without an error.
 The driver now reads the output from before the let, and a test asks for an
 unknown capacitor after a known one and must fail. No bench had given a wrong
 figure through it, because each one read a single value after its run.
+
+3.8 Tester decision before its breakpoint was accepted
+-----------------------------------------------------
+
+With trim_sdi moved onto the falling clock edge, the sequence bench chose each
+code at the first source request past the slot's start, and stopped at 120 us
+with "vout at 120.000 us is asked for before it was simulated". ngspice lands
+on a breakpoint a few ulps away from the corner written in the deck (at
+1.2000000000000002e-4 s for 1.200000000e-04) and asks for the external
+sources there before it accepts the point. The tester now treats moments
+within 1 fs as equal, both when it chooses a code and when it reads vout.
+
+3.9 Short steps held over the whole column run
+----------------------------------------------
+
+The column bench's two transients of 125 us took about 31,000 points each and
+23 minutes at each of tt, ss and ff on the extracted core (signoff sim at
+b9edbf3, 2026-12-21, with other runs loading the machine). Two things kept the
+step short. The step was capped at the tran step of 20 ns, because ngspice
+takes that step as the maximum when it is below a fiftieth of the run, and
+the guard PWL repeated its corners every microsecond to the end of the run.
+The bench now runs one transient of 180 us. It stops after the first
+integration, sets the neighbour's middle bits through two controlled bench
+sources, deletes the stop and resumes. Guard corners sit only at the 20 edges
+of the two clock bursts, and the maximum step is 2 us elsewhere. A run takes
+about 3,530 points and 2 minutes at each corner, with the same figures
+(signoff sim at e8bdf33). With steps this long the start-up time read at the
+next point was up to 0.25 us late, so the crossing of the band's edge is now
+interpolated between two points.
 
 4. Drawn skimming core
 ======================
