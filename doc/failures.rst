@@ -234,7 +234,7 @@ integration, sets the neighbour's middle bits through two controlled bench
 sources, deletes the stop and resumes. Guard corners sit only at the 20 edges
 of the two clock bursts, and the maximum step is 2 us elsewhere. A run takes
 about 3,530 points and 2 minutes at each corner, with the same figures
-(signoff sim at e8bdf33). With steps this long the start-up time read at the
+(signoff sim on the tree of commit 0df942e). With steps this long the start-up time read at the
 next point was up to 0.25 us late, so the crossing of the band's edge is now
 interpolated between two points.
 
