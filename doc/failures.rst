@@ -227,15 +227,15 @@ The column bench's two transients of 125 us took about 31,000 points each and
 23 minutes at each of tt, ss and ff on the extracted core (signoff sim at
 b9edbf3, 2026-12-21, with other runs loading the machine). Two things kept the
 step short. The step was capped at the tran step of 20 ns, because ngspice
-takes that step as the maximum when it is below a fiftieth of the run, and
-the guard PWL repeated its corners every microsecond to the end of the run.
-The bench now runs one transient of 180 us. It stops after the first
-integration, sets the neighbour's middle bits through two controlled bench
-sources, deletes the stop and resumes. Guard corners sit only at the 20 edges
-of the two clock bursts, and the maximum step is 2 us elsewhere. A run takes
-about 3,530 points and 2 minutes at each corner, with the same figures
-(signoff sim on the tree of commit 0df942e). With steps this long the start-up time read at the
-next point was up to 0.25 us late, so the crossing of the band's edge is now
+takes that step as the maximum when it is below a fiftieth of the run, and the
+guard PWL repeated its corners every microsecond to the end of the run. The
+bench now runs one transient of 180 us. It stops after the first integration,
+sets the neighbour's middle bits through two controlled bench sources, deletes
+the stop and resumes. Guard corners sit only at the 20 edges of the two clock
+bursts, and the maximum step is 2 us elsewhere. A run takes about 3,530 points
+and 2 minutes at each corner, with the same figures (signoff sim on the tree
+of commit 0df942e). With steps this long the start-up time read at the next
+point was up to 0.25 us late, so the crossing of the band's edge is now
 interpolated between two points.
 
 4. Drawn skimming core
