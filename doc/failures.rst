@@ -225,7 +225,7 @@ within 1 fs as equal, both when it chooses a code and when it reads vout.
 
 The column bench's two transients of 125 us took about 31,000 points each and
 23 minutes at each of tt, ss and ff on the extracted core (signoff sim at
-b9edbf3, 2026-12-21, with other runs loading the machine). Two things kept the
+f2aa94a, 2026-12-21, with other runs loading the machine). Two things kept the
 step short. The step was capped at the tran step of 20 ns, because ngspice
 takes that step as the maximum when it is below a fiftieth of the run, and the
 guard PWL repeated its corners every microsecond to the end of the run. The
