@@ -2,6 +2,7 @@
 # test_dac.py   trim DAC figures on DACs with known answers
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -138,3 +139,59 @@ def test_bench_post_fails_on_wrong_code(tmp_path):
     pins[5] = pins[4]
     write_bench_table(tmp_path / "dac.txt", skim_of([1, 2, 4, 8]), pins=pins)
     assert run_post(tmp_path).returncode != 0
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def circuit_nets(paths):
+    """Nets and instances of every subcircuit in the files, with the top level
+    under the name None."""
+    circuits = {None: (set(), {})}
+    name = None
+    control = False
+    for path in paths:
+        for line in spice_lines(path):
+            words = [word for word in line.lower().split() if "=" not in word]
+            if words[0] in (".control", ".endc"):
+                control = words[0] == ".control"
+            elif control:
+                continue
+            elif words[0] == ".subckt":
+                name = words[1]
+                circuits[name] = (set(words[2:]), {})
+            elif words[0] == ".ends":
+                name = None
+            elif words[0][0] == "x":
+                circuits[name][0].update(words[1:-1])
+                circuits[name][1][words[0]] = words[-1]
+            elif words[0][0] in "rclvi":
+                circuits[name][0].update(words[1:3])
+    return circuits
+
+
+def test_nodesets_name_schematic_nets():
+    # A nodeset on a net that is gone is dropped with a warning, and every
+    # operating point falls back to gmin stepping again.
+    deck = ROOT / "benches" / "dac.sp"
+    nodesets = re.findall(r"v\(([^)]+)\)", " ".join(
+        line for line in spice_lines(deck) if line.lower().startswith(".nodeset")))
+    assert nodesets
+    sources = [ROOT / "benches" / "environment.spice", ROOT / "benches" / "column_op.spice",
+               *sorted((ROOT / "cells").glob("*.spice")), deck]
+    circuits = circuit_nets(sources)
+    for name in nodesets:
+        *path, net = name.lower().split(".")
+        circuit = None
+        for instance in path:
+            circuit = circuits[circuit][1][instance]
+        assert net in circuits[circuit][0], name
