@@ -4,6 +4,7 @@ Felsa trim DAC, skimmed current at every code
 * ---------------------------------------------------------------------------
 .include environment.spice
 .include column_op.spice
+.include column_op_nodesets.spice
 
 * references, bolometers and loads
 Xref    vdd vbias vcm ibias felsa_references
@@ -18,20 +19,6 @@ Vx      x_core x_ctia 0
 Xcode   code3 code2 code1 code0 code_sources
 Xcolumn vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset x_core x_ctia
 +       code3 code2 code1 code0 vout column_op
-
-* Newton start
-* Every op starts its devices afresh, and from that start Newton throws the
-* inner nodes of both low-voltage cascode mirrors tens of volts off, or rings
-* on the drive of the CTIA's reset switch, so every op would fall back to gmin
-* stepping. The bolometer nodes and the mirror inputs are set a little above
-* their solutions, where no device starts cut off, x and vout at vcm and the
-* switch drive at its rails. Nodesets steer the first iterations only.
-* The CTIA nets are named as in its schematic and must follow it once drawn.
-.nodeset v(bol_act)={vdd-0.45} v(bol_blind)={vdd-0.45}
-.nodeset v(x_core)=0.8 v(x_ctia)=0.8 v(vout)=0.8
-.nodeset v(xcolumn.xcore.mirror_in)=0.55
-.nodeset v(xcolumn.xctia.xota.mirror)=0.75
-.nodeset v(xcolumn.xctia.vclose)={vdd} v(xcolumn.xctia.vclose_n)=0
 
 * The code sources are altered in place, never through alterparam and reset,
 * because a reset parses the whole netlist again, which takes longer than

@@ -210,7 +210,7 @@ def main():
     # block benches on the same draw
     deck = compose("Felsa model parameters, block benches on the column netlist",
                    CIRCUIT.format(ratio=ratio) + "\n" + control(environment["vdd"], environment["temp"]),
-                   environment, column="column_op")
+                   environment, column="column_op", nodesets=True)
     log = run(deck, "blocks", environment, outputs=[LOOPS_TABLE, MIRROR_TABLE])
 
     try:

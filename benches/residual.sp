@@ -4,6 +4,7 @@ Felsa residual before trim, matched bolometers at code 8
 * ---------------------------------------------------------------------------
 .include environment.spice
 .include column_op.spice
+.include column_op_nodesets.spice
 
 * references, bolometers and loads
 Xref    vdd vbias vcm ibias felsa_references

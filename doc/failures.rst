@@ -301,6 +301,28 @@ itself, so one run of sixteen codes took 147 s at tt. The code sources are now
 altered in place and the run takes 33 s. Both times were read with ngspice's
 rusage on one deck outside signoff, on 2026-12-20.
 
+4.8 Operating points that always fell back to gmin stepping
+------------------------------------------------------------
+
+Every operating point of the dac bench went to dynamic gmin stepping, about
+620 Newton iterations and 2.5 s each on the extracted core, so one run of
+sixteen codes took about 40 s alone and the dac bench 74 core-minutes in CI.
+Each op starts its devices from ngspice's default voltages, and from there
+Newton drove the inner node of each low-voltage cascode mirror (bottin in the
+blind mirror, sink_a in the CTIA OTA) tens to hundreds of volts negative,
+and at some mismatch samples rang on the CTIA switch drive vclose_n between
+-0.85 V and 0.39 V. A dc sweep does not help, because in ngspice 45 each
+sweep point costs a whole cold start. The blocks were found by taking the
+bench apart on the schematic with gmin stepping, source stepping and the
+transient fallback turned off, so that ngspice names the nodes that failed.
+Nodesets now start the bolometer nodes at vdd - 0.45 V, x and vout at vcm,
+both mirror inputs just above their solutions (0.55 V and 0.75 V) and the
+switch drive at its rails. Nodesets below the solutions fail. Each op then
+takes about 25 iterations, and the dac figures moved by at most 6e-6 LSB
+(18 runs at tt, ss and ff, 2026-12-21). The dac, residual and model block
+benches use them. The trim bench does not, because with them its residuals
+moved in the fourth decimal, and its figures are kept exactly as they were.
+
 5. Model
 ========
 

@@ -72,13 +72,16 @@ def column_netlist(path=ROOT / "cells" / "felsa_column.spice"):
     return "\n".join(lines)
 
 
-def compose(title, body, environment, column="felsa_column"):
+def compose(title, body, environment, column="felsa_column", nodesets=False):
     """A whole deck: signoff's header and cells, the bench references, the
-    column as felsa_column (register included) or column_op, and the body."""
+    column as felsa_column (register included) or column_op, with or without
+    the Newton start of column_op, and the body."""
     if column == "felsa_column":
         circuit = column_netlist()
     elif column == "column_op":
         circuit = '.include "%s"' % (ROOT / "benches" / "column_op.spice")
+        if nodesets:
+            circuit += '\n.include "%s"' % (ROOT / "benches" / "column_op_nodesets.spice")
     else:
         raise BenchError("no column netlist named %s" % column)
     return "\n".join([

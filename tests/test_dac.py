@@ -182,16 +182,18 @@ def circuit_nets(paths):
 def test_nodesets_name_schematic_nets():
     # A nodeset on a net that is gone is dropped with a warning, and every
     # operating point falls back to gmin stepping again.
-    deck = ROOT / "benches" / "dac.sp"
+    starts = ROOT / "benches" / "column_op_nodesets.spice"
     nodesets = re.findall(r"v\(([^)]+)\)", " ".join(
-        line for line in spice_lines(deck) if line.lower().startswith(".nodeset")))
+        line for line in spice_lines(starts) if line.lower().startswith(".nodeset")))
     assert nodesets
-    sources = [ROOT / "benches" / "environment.spice", ROOT / "benches" / "column_op.spice",
-               *sorted((ROOT / "cells").glob("*.spice")), deck]
-    circuits = circuit_nets(sources)
-    for name in nodesets:
-        *path, net = name.lower().split(".")
-        circuit = None
-        for instance in path:
-            circuit = circuits[circuit][1][instance]
-        assert net in circuits[circuit][0], name
+    for deck in ("dac.sp", "residual.sp"):
+        assert "column_op_nodesets.spice" in (ROOT / "benches" / deck).read_text()
+        sources = [ROOT / "benches" / "environment.spice", ROOT / "benches" / "column_op.spice",
+                   *sorted((ROOT / "cells").glob("*.spice")), ROOT / "benches" / deck]
+        circuits = circuit_nets(sources)
+        for name in nodesets:
+            *path, net = name.lower().split(".")
+            circuit = None
+            for instance in path:
+                circuit = circuits[circuit][1][instance]
+            assert net in circuits[circuit][0], (deck, name)

@@ -42,7 +42,10 @@ def test_compose(tmp_path):
     assert deck[1] == '.include "%s"' % (tmp_path / "header.spice")
     assert deck[2] == '.include "%s"' % (tmp_path / "cells.spice")
     assert deck[4].endswith('column_op.spice"')
+    assert not any("nodesets" in line for line in deck)
     assert deck[-2] == ".end"
+    started = compose("Title line", "Vx a 0 1", environment, column="column_op", nodesets=True).split("\n")
+    assert started[5].endswith('column_op_nodesets.spice"')
     with pytest.raises(BenchError):
         compose("Title line", "", environment, column="column")
 
