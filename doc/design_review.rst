@@ -458,7 +458,204 @@ degrees on the extracted netlist. A layout slip is kept as the planted fault
 leg_one_on_leg_zero (the two leg-1 units wired to the leg-0 drain track), which
 the LVS catches.
 
-6. Runs not yet made
+6. Third round
+==============
+
+Once the specification was built, the plan was changed for the next stage: a
+degenerated mirror and quieter bias OTAs toward the stretch noise row, every
+drawn block within a 34 um column, and a CI budget in core-minutes. A
+reviewer who had no part in the changes read the changed sections of the plan
+against the specification, the netlists and the design failures record. The
+degenerated mirror was set aside, and the plan now records why. The table
+below gives each finding with the run that covers it. The CI figures come
+from ``signoff run`` of both configurations on a clean clone on 2026-12-21 at
+commit @@CI_COMMIT@@, and the attempts from section 5.4 of the design
+failures record, which were run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 20 18 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - R18
+     - With a source resistor on each mirror group, the skim's mismatch moves
+       from the transistors to the resistors as the current rises with
+       temperature, so the drift after a 27 C trim toward -20 C grows from
+       0.19 to 0.30 of the mirror's mismatch, and the trim budget becomes
+       1.03 LSB against 1.0.
+     - serious
+     - No degeneration. The mirror stays in weak inversion, and its noise
+       floor is recorded as above the stretch target at tt and ff.
+     - trim_yield at ss with 40 samples; the three noise attempts
+     - @@R18@@
+   * - R19
+     - The model scales the mirror's departure measured at 27 C by 1/T, which
+       a degenerated mirror does not follow, so model_agreement would fail on
+       about half of the CI runs.
+     - serious
+     - None needed without degeneration. A mirror whose ratio depends on
+       temperature otherwise must have its ratio and legs measured at all
+       three temperatures by the model bench.
+     - model_agreement at tt, ss and ff, 4 samples each
+     - @@R19@@
+   * - R20
+     - 15 pA per loop at tt needs 4 to 8 times the input pair's gm, which with
+       Cc kept at 7.5 pF leaves 32 to 38 degrees at sf and -20 C, and a
+       larger input pair adds 2 to 3 pF on each bolometer node.
+     - serious
+     - Any rise in gm comes with Cc of about gm,in / (2 pi 0.2 MHz), counted
+       in the core's area, and flicker is taken by gate area first.
+     - loop_active_pm, loop_blind_pm and core_loop_pm at every corner, the
+       core's area goal, and attempt (b) of the noise attempts
+     - @@R20@@
+   * - R21
+     - Conductances in the ratio 100 : 92 : 15 matched to 0.2 % need 537
+       resistor segments, about 14,000 um2, against a core of 12,000 um2.
+     - moderate
+     - Set aside with R18.
+     - the core's area goal (skim_core.area_um2)
+     - @@R21@@
+   * - R22
+     - The plan scaled the weak-inversion floor by the degeneration factor,
+       while the mirror measures 188 pA at tt, so even with degeneration the
+       row would be missed at tt (about 84 pA).
+     - moderate
+     - The plan gives the measured split and the floor, and the stretch row
+       is expected to stay missed at tt and ff.
+     - the noise bench at tt, ss and ff, and the noise by block of the model
+       bench
+     - @@R22@@
+
+7. CI time
+==========
+
+CI runs every row at its corners, temperatures, supplies and samples, and
+every fault, and every bench simulates the extracted core. It took 88 minutes
+on 8 cores on a clean clone at commit f2aa94a, against the 30 minutes aimed
+at. Three changes brought it down, and none drops a row, a corner, a sample
+or a fault.
+
+The trim bench ran all 16 codes at 27 C, -20 C and 80 C on every sample, 48
+operating points. It now drives ngspice's shared library one operating point
+at a time: the tester's search at 27 C (at most 5 codes) and the kept code at
+-20 C and 80 C, 6 or 7 points a sample. The model bench runs the same search.
+The table below compares the old and the new bench on the first five CI
+samples at ss, run with ``signoff sim signoff/felsa.toml trim --corner ss
+--samples 5`` on the trees of commits f2aa94a and 3669bb0 on 2026-12-21. The
+kept code and both residuals are the same to the printed digit, and so were
+the model bench's figures on two samples at tt but for a sign of zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Kept code, old and new
+     - -20 C, old and new (LSB)
+     - 80 C, old and new (LSB)
+     - Points, old and new
+   * - 1
+     - 8, 8
+     - 0.3554, 0.3554
+     - 0.2927, 0.2927
+     - 48, 6
+   * - 2
+     - 10, 10
+     - -0.3313, -0.3313
+     - -0.4514, -0.4514
+     - 48, 6
+   * - 3
+     - 10, 10
+     - 0.2809, 0.2809
+     - 0.3185, 0.3185
+     - 48, 6
+   * - 4
+     - 6, 6
+     - -0.2906, -0.2906
+     - -0.4083, -0.4083
+     - 48, 6
+   * - 5
+     - 6, 6
+     - 0.2947, 0.2947
+     - 0.3303, 0.3303
+     - 48, 6
+
+The column bench ran two transients of 125 us from power-up with steps of at
+most 20 ns, and its breakpoint guard repeated every microsecond to the end of
+the run. It now runs one transient of 180 us. The run stops after the first
+integration, the neighbour code is chosen and loaded through the register,
+and the run resumes, with guard corners only at the 20 clock edges of the
+two loads and steps of up to 2 us elsewhere (section 3.9 of the design
+failures record). The sequence bench changes trim_sdi and trim_load on the
+falling clock edge, as the tester does, and takes steps of up to 2 us between
+edges. The table below compares both benches at each corner, on the extracted
+core, from ``signoff sim`` on the trees of commits f2aa94a (old, the same
+circuit and benches as CI at 2eb0440) and 0df942e (new) on 2026-12-21. The
+run times were taken with other runs loading the machine. Every figure stays
+within 0.02 LSB, 0.005 in step ratio and 1 us in start-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, old and new
+     - ss, old and new
+     - ff, old and new
+   * - column_residual (LSB)
+     - -0.04759, -0.04759
+     - -0.05153, -0.05157
+     - -0.05748, -0.05748
+   * - column_step
+     - 0.9989, 0.9989
+     - 0.9989, 0.9990
+     - 0.9988, 0.9988
+   * - column_startup (us)
+     - 13.89, 13.86
+     - 17.45, 17.50
+     - 11.65, 11.72
+   * - neighbour code
+     - 10, 10
+     - 10, 10
+     - 10, 10
+   * - column run (minutes, time points)
+     - 22.8, 62,320; 1.95, 3,529
+     - 23.3, 62,317; 2.0, 3,529
+     - 23.1, 62,306; 1.8, 3,547
+   * - sequence_residual (LSB)
+     - -0.347, -0.347
+     -
+     -
+   * - sequence_step
+     - 0.9989, 0.9989
+     -
+     -
+   * - sequence run (seconds, time points)
+     - 362, 19,847; 327, 17,150
+     -
+     -
+
+The sequence bench's cost lies in its guard: 16,600 of its 17,150 points sit
+in the eight clock bursts of the search. A cheaper guard was not tried.
+
+Every operating point of the dac bench fell back to gmin stepping, about 620
+Newton iterations each (section 4.8 of the design failures record).
+Nodesets now start the dac, residual and model block decks near their
+solutions, about 25 iterations an operating point, and the dac figures moved
+by at most 6e-6 LSB. The trim bench keeps plain operating points, because
+with nodesets its residuals moved in the fourth decimal.
+
+``make profile`` reads the last signoff run's folders and prints the runs
+and core-minutes of each bench and the time of each fault, and .ci/run prints
+it after the runs. The table below gives the profile of the clean-clone CI
+run at f2aa94a and of the one at @@CI_COMMIT@@.
+
+@@PROFILE@@
+
+8. Runs not yet made
 ====================
 
 Of the crossings, only the dac bench under mismatch at sf and fs was run on
