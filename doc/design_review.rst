@@ -469,7 +469,7 @@ against the specification, the netlists and the design failures record. The
 degenerated mirror was set aside, and the plan now records why. The table
 below gives each finding with the run that covers it. The CI figures come
 from ``signoff run`` of both configurations on a clean clone on 2026-12-21 at
-commit @@CI_COMMIT@@, and the attempts from section 5.4 of the design
+commit a482ab6, and the attempts from section 5.4 of the design
 failures record, which were run on the schematic.
 
 .. list-table::
@@ -492,7 +492,7 @@ failures record, which were run on the schematic.
      - No degeneration. The mirror stays in weak inversion, and its noise
        floor is recorded as above the stretch target at tt and ff.
      - trim_yield at ss with 40 samples; the three noise attempts
-     - @@R18@@
+     - trim_yield 1 at ss, 1.62 V (40 of 40 samples within 1.0 LSB at -20 C and 80 C); the attempts in section 5.4 of the design failures record
    * - R19
      - The model scales the mirror's departure measured at 27 C by 1/T, which
        a degenerated mirror does not follow, so model_agreement would fail on
@@ -502,7 +502,7 @@ failures record, which were run on the schematic.
        temperature otherwise must have its ratio and legs measured at all
        three temperatures by the model bench.
      - model_agreement at tt, ss and ff, 4 samples each
-     - @@R19@@
+     - model_agreement at most 0.0232 % of i_b (ff, sample 4) against 0.2 %
    * - R20
      - 15 pA per loop at tt needs 4 to 8 times the input pair's gm, which with
        Cc kept at 7.5 pF leaves 32 to 38 degrees at sf and -20 C, and a
@@ -512,14 +512,14 @@ failures record, which were run on the schematic.
        in the core's area, and flicker is taken by gate area first.
      - loop_active_pm, loop_blind_pm and core_loop_pm at every corner, the
        core's area goal, and attempt (b) of the noise attempts
-     - @@R20@@
+     - loop_active_pm 64.05 deg and loop_blind_pm 74.77 deg at worst (ff, -20 C), core_loop_pm 64.05 deg; attempt (b) in section 5.4 of the design failures record
    * - R21
      - Conductances in the ratio 100 : 92 : 15 matched to 0.2 % need 537
        resistor segments, about 14,000 um2, against a core of 12,000 um2.
      - moderate
      - Set aside with R18.
      - the core's area goal (skim_core.area_um2)
-     - @@R21@@
+     - skim_core.area_um2 11,938 against 12,000
    * - R22
      - The plan scaled the weak-inversion floor by the degeneration factor,
        while the mirror measures 188 pA at tt, so even with degeneration the
@@ -529,7 +529,7 @@ failures record, which were run on the schematic.
        is expected to stay missed at tt and ff.
      - the noise bench at tt, ss and ff, and the noise by block of the model
        bench
-     - @@R22@@
+     - noise 204.1 pA at tt, 95.9 pA at ss and 525.0 pA at ff (on the extracted core); model bench, first sample at tt: mirror and trim legs 187.6 pA, active and blind loops 55.9 and 56.3 pA
 
 7. CI time
 ==========
@@ -651,9 +651,114 @@ with nodesets its residuals moved in the fourth decimal.
 ``make profile`` reads the last signoff run's folders and prints the runs
 and core-minutes of each bench and the time of each fault, and .ci/run prints
 it after the runs. The table below gives the profile of the clean-clone CI
-run at f2aa94a and of the one at @@CI_COMMIT@@.
+run at f2aa94a and of the one at a482ab6.
 
-@@PROFILE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Phase or bench
+     - Runs
+     - Core-minutes, f2aa94a
+     - Longest, f2aa94a (min)
+     - Core-minutes, a482ab6
+     - Longest, a482ab6 (min)
+   * - trim
+     - 40
+     - 129
+     - 3.7
+     - 42.8
+     - 1.3
+   * - dac
+     - 69
+     - 74
+     - 1.5
+     - 17.5
+     - 0.3
+   * - column
+     - 3
+     - 67
+     - 22.6
+     - 10.0
+     - 3.4
+   * - model
+     - 12
+     - 56
+     - 5.4
+     - 20.3
+     - 2.0
+   * - sequence
+     - 1
+     - 8
+     - 8.1
+     - 9.5
+     - 9.5
+   * - residual
+     - 80
+     - 7
+     - 0.1
+     - 6.0
+     - 0.1
+   * - ctia_linearity, ctia_stability, loops, supply, flow, noise, logic
+     - 19
+     - 12
+     - 3.1
+     - 22.2
+     - 4.6
+   * - spec phase
+     - 224
+     - 356, 45 min of wall time
+     -
+     - 128.4, 17.3 min of wall time
+     -
+   * - fault ctia_reset_tied_high (column at tt, ss and ff)
+     - 3
+     - about 120, 41 min
+     -
+     - 5.9, 3.9 min
+     -
+   * - fault dac_msb_half_drawn (dac_dnl, 9 runs)
+     - 9
+     - 5 min, beside the CTIA fault
+     -
+     - 1.6, 1.3 min
+     -
+   * - fault mirror_output_ninety_units (residual_before_trim, 80 runs)
+     - 80
+     - 5 min, beside the CTIA fault
+     -
+     - 4.0, 2.5 min
+     -
+   * - fault register_shifts_during_load (logic_bench)
+     - 1
+     - 5 min, beside the CTIA fault
+     -
+     - 0.1 min
+     -
+   * - fault phase, wall time
+     -
+     - 43 min
+     -
+     - 3.9 min
+     -
+   * - whole CI, wall time
+     -
+     - 88 min (436 CPU-minutes)
+     -
+     - 23.7 min
+     -
+
+The run at a482ab6 shared the machine with three other ngspice runs from
+start to end, so its times are longer than those of an idle machine. The
+benches that were not changed (loops, ctia_stability, ctia_linearity, supply,
+sequence) took about 1.3 to 1.9 times their earlier core-minutes for that
+reason. The skimming core's own configuration took 2.6 minutes of it, and
+``make test`` 20 s. Every fault still fails its row with a figure: the dead
+CTIA gives column_step between -1.45e-8 and 5.6e-10 at tt, ss and ff, the
+half-drawn MSB gives dac_dnl from 5.063 to 5.072 LSB at every corner and
+temperature, the ninety-unit mirror output gives residual_before_trim up
+to 5.06 % (ss, 1.98 V, 3 sigma of 40 samples) against 2.0 %, and the register
+that shifts on the load edge gives 8,454 logic_bench failures. The drawn core's fault
+leg_one_on_leg_zero is still caught by LVS.
 
 8. Runs not yet made
 ====================
