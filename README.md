@@ -68,7 +68,7 @@ capacitors over the array. Every bench simulates its extracted netlist.
 
 The tables below are spec/table.md of `signoff run signoff/skim_core.toml`
 and `signoff run signoff/felsa.toml`, run by CI on a clean clone on
-2026-12-21 at commit 2eb0440. The drawn core's run ended in SIGNOFF PASS:
+2026-12-21 at commit a482ab6. The drawn core's run ended in SIGNOFF PASS:
 Magic and KLayout DRC clean, LVS matched, 11,938 um2 against a goal of
 12,000 um2, and its one row met on the extracted netlist.
 
@@ -94,26 +94,26 @@ register's timing and the main curves.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Columns within 1.0 LSB at -20 C and 80 C after a 27 C trim | at least 0.95 | 1 |  | ss, mean of 40 samples | 1 | 1 | met on the schematic |
-| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.2588 | % | ss vdd=1.98, 3sigma of 40 samples | -1.2412 | 1.2588 | met on the schematic |
+| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.2589 | % | ss vdd=1.98, 3sigma of 40 samples | -1.2412 | 1.2589 | met on the schematic |
 | Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0005 | % | ff temp=-20 | 1.0003 | 1.0005 | met on the schematic |
-| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006422 | LSB | ss temp=-20 | 0.000127 | 0.0006422 | met on the schematic |
+| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006449 | LSB | ss temp=-20 | 0.0001276 | 0.0006449 | met on the schematic |
 | Trim DAC monotonic over all 16 codes (1 = yes) | at least 1 | 1 |  | tt temp=-20 | 1 | 1 | met on the schematic |
 | Active bolometer bias loop phase margin | at least 55 | 64.05 | deg | ff temp=-20 | 64.05 | 80.42 | met on the schematic |
 | Blind bolometer bias loop phase margin | at least 55 | 74.77 | deg | ff temp=-20 | 74.77 | 81.29 | met on the schematic |
 | CTIA phase margin, worse of reset and integrate | at least 55 | 70.08 | deg | ff temp=-20 | 70.08 | 73.9 | met on the schematic |
-| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 17.45 | us | ss | 11.65 | 17.45 | met on the schematic |
+| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 17.5 | us | ss | 11.72 | 17.5 | met on the schematic |
 | Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05748 | LSB | ff | -0.05748 | -0.04759 | met on the schematic |
 | Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.347 | LSB | tt | -0.347 | -0.347 | met on the schematic |
 | CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1261 | % | ss | 0.1261 | 0.1261 | met on the schematic |
 | Supply current including both bolometers | at most 120 | 31.266 | uA | tt | 31.266 | 31.266 | met on the schematic |
-| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0232 | % | ff sample 4 | 0.0061 | 0.0232 | met on the schematic |
+| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0232 | % | ff sample 4 | 0.0063 | 0.0232 | met on the schematic |
 | Trim register against its reference model, mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 | 478.31 | ns | tt | 478.31 | 478.31 | met |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.2569 | ns | tt | 0.2569 | 0.2569 | met |
 | Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.99 | pA | ff | 95.872 | 524.99 | missed on the schematic (stretch) |
-| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9988 |  | ff | 0.9988 | 0.9989 | met on the schematic |
+| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9988 |  | ff | 0.9988 | 0.999 | met on the schematic |
 | Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9989 |  | tt | 0.9989 | 0.9989 | met on the schematic |
 | Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 1.0152 | % | tt temp=-20 sample 16 | 0.99065 | 1.0152 | met on the schematic |
 | Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2722 | LSB | ff temp=-20 sample 2 | 0.02502 | 0.2722 | met on the schematic |
