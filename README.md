@@ -150,11 +150,13 @@ bolometer) run with:
 make test
 ```
 
-`make signoff` runs both sign-off configurations whole, as CI does. The CI
-run at commit 2eb0440 took 94 minutes on 8 cores, over the 30 minutes aimed
-at: the column bench's two transients of 125 us with the extracted core take
-about 20 minutes at each corner, once in the run and once more under the
-planted CTIA fault, and the faults took 43 minutes of the run.
+`make signoff` runs both sign-off configurations whole, as CI does, and
+`make profile` then prints, from the folders of the last run, the runs and
+core-minutes of each bench and the time of each planted fault. The CI run at
+commit a482ab6 took 24 minutes on 8 cores, 17 of them in the column's
+specification rows and 4 in its faults, while three other ngspice runs shared
+the machine. The design review record gives its profile beside that of the
+88-minute run at f2aa94a.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make layout` draws the core into build/layout, `make extract` runs
 its LVS match and writes the extracted netlist, `make flow` places and routes
