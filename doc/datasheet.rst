@@ -189,7 +189,7 @@ fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd.
 ==================
 
 The table below is the specification table of ``signoff run
-signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit 2eb0440.
+signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit a482ab6.
 Every bench simulated the skimming core from its extracted layout, with the
 bias generator, the CTIA and the trim register from their schematics, so the
 Source column reads "extracted core" for every transistor row. signoff's own
@@ -221,7 +221,7 @@ at -20 C.
      - extracted core
    * - Residual at nominal code, matched bolometers, mean and 3 sigma
      - at least -2, at most 2
-     - 1.2588
+     - 1.2589
      - %
      - ss vdd=1.98, 3sigma of 40 samples
      - extracted core
@@ -233,7 +233,7 @@ at -20 C.
      - extracted core
    * - Trim DAC DNL, largest magnitude
      - at most 0.3
-     - 0.0006422
+     - 0.0006449
      - LSB
      - ss temp=-20
      - extracted core
@@ -263,7 +263,7 @@ at -20 C.
      - extracted core
    * - Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp
      - at most 50
-     - 17.45
+     - 17.5
      - us
      - ss
      - extracted core
