@@ -134,8 +134,9 @@ layout, runs the model bench on 40 fixed-seed mismatch samples at the slow
 corner (the transistor trim at 27 C with its check at -20 C and 80 C, and the
 block benches, on the extracted core), and trims 640 columns on the model. It
 prints the post-trim figures of section 7 of the datasheet, redraws the two
-array plots and rewrites doc/trim.rst. It took 35 minutes on 8 cores with
-6 runs in parallel.
+array plots and rewrites doc/trim.rst. At commit b2ac262 it took
+10 minutes on 8 cores with 5 runs in parallel (`make trim JOBS=5`), beside
+three other ngspice runs.
 
 ```
 make setup
