@@ -622,6 +622,13 @@ The stretch row, input-referred noise over 10 kHz, is missed at every corner
 and stands in the pending list of the sign-off configuration. The mirror and
 the trim legs carry most of it (section 7). No other row is open.
 
+The CTIA and the bias generator are not drawn yet, and are simulated from
+their schematics with estimated wire loads. The skimming core is 162 um wide,
+so the column does not yet fit the 34 um that a 17 um pitch array read out
+from both ends leaves it. The limits of the drawn CTIA and of the whole drawn
+column are copied into signoff/ctia.limits.toml and
+signoff/felsa_column.limits.toml, and no configuration includes them yet.
+
 The flow extracts the routed register at one typical RC corner and times both
 Liberty corners on it. The crossings of the specified ranges were run on the
 schematic, and only the trim DAC under mismatch was run there on the
