@@ -370,3 +370,181 @@ the trim yield and the residual before trim depend on, and the flicker share
 needs several times the gate area that the drawn core holds. The row is a
 stretch row and gates nothing, so it stays printed as missed.
 
+5.4 Three attempts at the noise row
+-----------------------------------
+
+Three changes aimed at the excess over the mirror's channel noise were
+simulated on copies of the schematic. Each is kept as a patch against the
+cells in review/noise, and none of them is part of the design:
+
+* (a) Every mirror and trim unit is W = 2.8 um, L = 9.8 um, which is 1.96
+  times the gate area at the same W/L, and every cascode unit is 2.8/1.4.
+* (b) Each bias OTA has a tail of two ota_bias units (2.0 uA), an input pair
+  of W = 32 um, L = 16 um in two fingers (512 um2 at W/L 2, today's inversion
+  level at twice the current) and eight compensation units of 1.82 pF, which
+  is about gm,in / (2 pi 0.2 MHz) at sf and -20 C. The loads stay at 400 um2.
+* (c) Attempts (a) and (b) together.
+
+Larger loads at the same W/L were dropped from (b). In scratch runs with the
+input pair at W = L = 16 um, loads of W = 56 um, L = 14 um lowered the active
+loop's phase margin from 63.7 to 59.1 degrees (loops bench at sf, 1.62 V and
+-20 C) and left the noise at 196.0 pA against 196.1 pA (model bench at tt),
+both without mismatch on the schematic at commit b9edbf3.
+
+Every figure in the table below is from the schematic, because no attempt has
+been drawn. Each was printed by signoff sim with --schematic on 2026-12-21,
+at commit b9edbf3 with the attempt's patch applied, and the reference is the
+same commit unpatched. Each row names its bench, its corners and its number of
+mismatch samples. The model bench ran without mismatch, and the split into
+channel and flicker noise was read from the same run's noise summary. The
+core areas of the attempts are estimates from the floor plan of the drawn
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench, corners, samples)
+     - Reference
+     - (a)
+     - (b)
+     - (c)
+   * - Noise at tt, ss and ff in pA (noise, no mismatch)
+     - 204.2, 95.9, 524.7
+     - 183.6, 89.2, 467.3
+     - 192.2, 93.3, 462.3
+     - 170.3, 86.5, 395.9
+   * - Mirror and legs at tt, channel and flicker in pA (model, no mismatch)
+     - 137.5, 128.4
+     - 137.8, 91.9
+     - 137.5, 128.4
+     - 137.8, 91.9
+   * - Each bias loop at tt, channel and flicker in pA (same run)
+     - 31.1, 46.6
+     - 31.1, 46.6
+     - 21.9, 16.9
+     - 21.9, 16.9
+   * - Mirror and legs, and each loop, at ss in pA (same run)
+     - 92.5, 17.8
+     - 85.5, 17.8
+     - 92.5, 8.5
+     - 85.6, 8.5
+   * - Mirror and legs, and each loop, at ff in pA (same run)
+     - 437.8, 204.5
+     - 367.1, 204.5
+     - 438.0, 104.5
+     - 367.3, 104.5
+   * - Trim yield (trim, ss, 40 samples)
+     - 40 of 40
+     - 40 of 40
+     - 40 of 40
+     - 40 of 40
+   * - Worst residual after trim at -20 C and 80 C in LSB (same run)
+     - -0.594, 0.536
+     - -0.504, 0.549
+     - -0.532, 0.622
+     - -0.565, 0.551
+   * - Drift from the 27 C residual at -20 C and 80 C, 2 sigma in LSB
+       (same run)
+     - 0.146, 0.132
+     - 0.102, 0.090
+     - 0.156, 0.142
+     - 0.110, 0.098
+   * - Residual before trim, worst of mean and 3 sigma in % (residual, ss at
+       1.62 V and 1.98 V, 40 samples)
+     - -1.53
+     - -1.16
+     - -1.54
+     - -1.13
+   * - Worst DNL in LSB (dac, tt, ss and ff at -20 C, 20 samples)
+     - 0.268
+     - 0.186
+     - 0.268
+     - 0.185
+   * - Worst DNL in LSB (dac, sf and fs at -20 C and 1.62 V, fs at 1.98 V,
+       20 samples)
+     - 0.269
+     - 0.186
+     - 0.268
+     - 0.185
+   * - Phase margin of the active and blind loop in degrees (loops, sf at
+       1.62 V and -20 C, no mismatch)
+     - 68.1, 77.7
+     - 68.1, 77.7
+     - 63.9, 72.0
+     - 63.9, 71.8
+   * - Diode-side and output-side headroom margin of the active loop in V
+       (same run)
+     - 0.348, 0.145
+     - 0.348, 0.145
+     - 0.306, 0.143
+     - 0.306, 0.143
+   * - Worst loop phase margin in degrees (loops, tt, ss and ff at -20 C and
+       80 C, no mismatch)
+     - 63.4
+     - 63.4
+     - 58.5
+     - 58.5
+   * - Worst loop phase margin in degrees (loops, the ten crossings at their
+       own temperature, no mismatch)
+     - 65.4
+     - 65.4
+     - 60.3
+     - 60.3
+   * - Worst start-up in us (column, tt, ss and ff)
+     - 16.9
+     - 23.4
+     - 18.9
+     - 23.2
+   * - Residual in LSB (sequence, tt)
+     - -0.345
+     - -0.339
+     - -0.344
+     - -0.338
+   * - Worst model agreement in % (model, tt, ss and ff, 4 samples)
+     - 0.027
+     - 0.018
+     - 0.025
+     - 0.016
+   * - Supply current in uA (supply, tt)
+     - 31.3
+     - 31.3
+     - 33.4
+     - 33.4
+   * - Core area in um2
+     - 11,938 drawn
+     - about 17,000
+     - about 18,000
+     - about 21,500
+
+Attempt (c) gives the best figure at every corner, 170 pA at tt, 86 pA at ss
+and 396 pA at ff, and the row is missed at all three. Every attempt keeps
+every row that was run, at every corner and sample listed above, and keeps the
+trim-drift budget of the architecture (section 5.3), which allows 0.17 LSB of
+drift at 2 sigma and 0.15 LSB of systematic drift. Without mismatch the drift
+after trim stays below 0.01 LSB in all four (trim bench at ss). The larger
+mirror of (a) and (c) also cuts the drift after trim by 25 to 32 %, the
+residual before trim by about a quarter and the worst DNL by about a third.
+The ctia_stability, ctia_linearity, logic and flow rows were not run, because
+the attempts leave those blocks unchanged, and nothing was run on an extracted
+core.
+
+No attempt keeps the core's area goal. The drawn core is 162.4 um by 73.5 um,
+62 um2 below the 12,000 um2 goal, which would hold mirror units with about
+2 % more gate area at the same W/L, so none of the three is carried into a
+redraw. The array grows by its eleven unit fingers and ten cascode fingers
+per row in width and by its 25 rows in height, each added compensation unit
+takes a slot of 32.3 um by 32.0 um, and the larger input pair is taken to
+widen each loop's NMOS column from 9.5 um to about 36 um. On that basis (a)
+is about 197 um by 86 um, (b) about 272 um by 66 um with the capacitors in
+two rows of eight over the array and both loops in one row, and (c) about
+224 um by 96 um with the capacitors in three rows of six.
+
+What remains is channel noise, which no attempt moved. The mirror's channel
+noise reads 137.5 pA at tt in the kit's model, above the 105 pA floor of
+section 5.3, because the units keep their W/L and current. In (c) the channel
+generators alone add up to 141 pA at tt, 78 pA at ss and 297 pA at ff, so no
+further cut in flicker noise can meet the row at tt or ff. The mirror's
+flicker noise fell as the square root of its gate area in (a). At ss the row
+would need the mirror's flicker noise at about 15 pA against 36 pA in (c),
+which is about eleven times today's gate area.
