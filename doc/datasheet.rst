@@ -620,7 +620,12 @@ drawn core.
 
 The stretch row, input-referred noise over 10 kHz, is missed at every corner
 and stands in the pending list of the sign-off configuration. The mirror and
-the trim legs carry most of it (section 7). No other row is open.
+the trim legs carry most of it (section 7). Three attempts on the schematic,
+a mirror of twice the gate area, quieter bias OTAs, and both together, reach
+at best 170 pA at tt, 86 pA at ss and 396 pA at ff, and none of them fits the
+core's area goal (design failures record, section 5.4). The mirror's channel
+noise, which none of them moves, stays above the target at tt and ff. No
+other row is open.
 
 The CTIA and the bias generator are not drawn yet, and are simulated from
 their schematics with estimated wire loads. The skimming core is 162 um wide,
