@@ -769,4 +769,8 @@ residual, trim, sequence and model benches were not run at the crossings. The
 drawn core's DRC left out the antenna and density rules, which signoff does
 not run on this cell, and its own bench ran without mismatch. The model was
 compared with the transistors on 4 samples at each of tt, ss and ff in CI and
-on 40 samples at ss in make trim, and not at the crossings.
+on 40 samples at ss in make trim, and not at the crossings. The crossings were
+not run again after the column, sequence, trim and dac benches were changed
+for CI time, apart from the column bench at ff_cold_high, sf_cold and fs_cold
+(step ratio 0.9987 to 0.9992, code 11 loaded at each). The three noise
+attempts were run on the schematic only, and none was drawn.
