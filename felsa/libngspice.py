@@ -141,10 +141,14 @@ class Simulator:
             raise BenchError("the tester failed during the transient: %s" % self.failure)
         if late:
             raise BenchError("the transient ran out of time; see %s" % log)
-        found = errors("\n".join(self.output))
+        self.check(0, log)
+
+    def check(self, first, log):
+        """Fail on any ngspice error in the output from line first on, or on
+        an exit of the library."""
+        found = errors("\n".join(self.output[first:]))
         if found or self.exited not in (None, 0):
             raise BenchError("ngspice failed: %s; see %s" % ("; ".join(found[:3]) or "exit %s" % self.exited, log))
-
 
 
 class Session(Simulator):
@@ -164,6 +168,4 @@ class Session(Simulator):
                 self.command(line)
         finally:
             self.log.write_text("".join(line + "\n" for line in self.output))
-        found = errors("\n".join(self.output[first:]))
-        if found or self.exited not in (None, 0):
-            raise BenchError("ngspice failed: %s; see %s" % ("; ".join(found[:3]) or "exit %s" % self.exited, self.log))
+        self.check(first, self.log)
