@@ -747,8 +747,12 @@ run at f2aa94a and of the one at a482ab6.
      - 23.7 min
      -
 
-The run at a482ab6 shared the machine with three other ngspice runs from
-start to end, so its times are longer than those of an idle machine. The
+A second clean-clone CI run at aba8a5b, on an otherwise idle machine after
+one refactor of the shared-library driver, took 13.2 minutes (spec phase
+9.0 minutes and 64.1 core-minutes: trim 18.5, model 11.4, dac 8.7, column
+5.5, sequence 5.3, residual 3.5; fault phase 2.6 minutes), with the same
+specification table line for line. The run at a482ab6 shared the machine
+with three other ngspice runs from start to end, so its times are longer than those of an idle machine. The
 benches that were not changed (loops, ctia_stability, ctia_linearity, supply,
 sequence) took about 1.3 to 1.9 times their earlier core-minutes for that
 reason. The skimming core's own configuration took 2.6 minutes of it, and

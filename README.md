@@ -156,7 +156,7 @@ make test
 core-minutes of each bench and the time of each planted fault. The CI run at
 commit a482ab6 took 24 minutes on 8 cores, 17 of them in the column's
 specification rows and 4 in its faults, while three other ngspice runs shared
-the machine. The design review record gives its profile beside that of the
+the machine, and one at aba8a5b on an idle machine took 13 minutes. The design review record gives its profile beside that of the
 88-minute run at f2aa94a.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make layout` draws the core into build/layout, `make extract` runs
