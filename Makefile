@@ -105,26 +105,45 @@ crossings: netlist layout
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Skimming core layout
+# Layout
 # ----------------------------------------------------------------------------
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN      := skim_core ctia bias_gen
 
-.PHONY: layout extract layout-plot
+.PHONY: layout lef extract layout-plot
 
-layout: build/layout/skim_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# Magic exits 0 after a Tcl error, so the GDS written last is the proof of a whole run
-build/layout/skim_core.gds: layout/skim_core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/skim_core.tcl \
+# One folder a block, for Magic's generated cells. Magic exits 0 after a Tcl
+# error, so the GDS written last is the proof of a whole run.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: no GDS for $*"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# LEF abstracts, read back from each block's GDS
+lef: $(DRAWN:%=build/lef/%.lef)
+
+# the ports, in order, from the block's .subckt line
+ports = $(shell awk '$$1 == ".subckt" && $$2 == "$(1)" {on = 1; $$1 = $$2 = ""; print; next} \
+                    on && $$1 == "+" {$$1 = ""; print; next} {on = 0}' cells/$(1).spice)
+
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl cells/%.spice
+	mkdir -p build/lef/$*
+	cd build/lef/$* && CELL=$* PORTS="$(call ports,$*)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/lef.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/lef/$*/$*.lef || { tail -20 build/lef/$*/magic.log; echo "lef: none written for $*"; exit 1; }
+	cp build/lef/$*/$*.lef $@
 
 extract: layout
 	signoff extract signoff/skim_core.toml skim_core
+	signoff extract signoff/ctia.toml ctia
+	signoff extract signoff/bias_gen.toml bias_gen
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png

@@ -27,11 +27,4 @@ XMnkb ncas_mid      ctia_ncascode vss      vss sky130_fd_pr__nfet_01v8     W=2 L
 XMpkc ctia_pcascode ctia_pcascode pcas_mid vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.25 uA per square, as the OTA's PMOS cascodes
 XMpkb pcas_mid      ctia_pcascode vdd      vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long device in triode, sets the sources' drain margin
 
-* wire load estimates
-Cwire_ota ota_bias      vss 30f  $ to both bias loops and the mirror cascodes
-Cwire_nb  ctia_nbias    vss 10f
-Cwire_pb  ctia_pbias    vss 10f
-Cwire_pk  ctia_pcascode vss 10f
-Cwire_nk  ctia_ncascode vss 10f
-
 .ends

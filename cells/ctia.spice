@@ -28,9 +28,4 @@ XMd1p  vclose_n reset    vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 nf=1 ad
 XMd2n  vclose   vclose_n vss  vss sky130_fd_pr__nfet_01v8     W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives the switch gates only
 XMd2p  vclose   vclose_n vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet width, balanced edges
 
-* parasitic and wire load estimates
-Cbottom  vout vss 150f  $ Cint bottom plate to substrate, 5,000 um2 of met3
-Cwire_x  x    vss 20f
-Cwire_vo vout vss 30f
-
 .ends

@@ -26,8 +26,4 @@ XMkb   out    ncascode sink_b vss sky130_fd_pr__nfet_01v8     W=12 L=1 nf=6  ad=
 XMsa   sink_a mirror   vss    vss sky130_fd_pr__nfet_01v8     W=12 L=4 nf=6  ad=1.74 as=2.32  pd=13.74 ps=18.32  $ L=4 for output resistance and matching
 XMsb   sink_b mirror   vss    vss sky130_fd_pr__nfet_01v8     W=12 L=4 nf=6  ad=1.74 as=2.32  pd=13.74 ps=18.32  $ matched to XMsa
 
-* wire load estimates
-Cwire_fa fold_a vss 10f
-Cwire_fb fold_b vss 10f
-
 .ends
