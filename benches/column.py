@@ -8,7 +8,7 @@ import numpy as np
 
 from felsa.step import fall, neighbour, step_ratio
 from felsa.transient import settling_time, slope
-from felsa.ngspice_output import read_printed, read_table
+from felsa.ngspice_output import kit_capacitors, read_shown, read_table
 
 BIAS      = 0.5
 BAND      = 2.5e-3
@@ -25,7 +25,8 @@ PINS      = ["v(xcolumn.code%d)" % bit for bit in (3, 2, 1, 0)]
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    cint = read_printed(os.path.join(folder, "run.log"), "cint_farad")
+    cint, units = kit_capacitors(read_shown(os.path.join(folder, "capacitors.txt"), "capacitance"),
+                                 "xcolumn.xctia")
     if not 5e-12 < cint < 20e-12:
         raise SystemExit("column: Cint of %.3g F is not near 10 pF" % cint)
 
@@ -70,6 +71,7 @@ def main():
     print("residual_lsb = %.4g" % (residual / (0.01 * blind[0])))
     print("code_read = %d" % code)
     print("cint_pf = %.4g" % (cint * 1e12))
+    print("cint_units = %d" % units)
     print("blind_ua = %.4g" % (blind[0] * 1e6))
 
 

@@ -80,8 +80,9 @@ Xother   guard_burst at=121u
 Xcolumn  vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset trim_clk trim_sdi trim_load
 +        trim_rst_n trim_sdo vout felsa_column
 
-* Cint is summed from its eight kit capacitors, whose value follows the
+* Cint is summed from the CTIA's kit capacitors, whose value follows the
 * corner, so the residual is read in charge and not against a nominal 10 pF.
+* They are listed by show, because an extracted CTIA renames them.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -109,17 +110,8 @@ end
 delete all
 resume
 
-* Cint at this corner, from its eight kit capacitors
-let cint1 = @c.xcolumn.xctia.xcint1.c1[capacitance]
-let cint2 = @c.xcolumn.xctia.xcint2.c1[capacitance]
-let cint3 = @c.xcolumn.xctia.xcint3.c1[capacitance]
-let cint4 = @c.xcolumn.xctia.xcint4.c1[capacitance]
-let cint5 = @c.xcolumn.xctia.xcint5.c1[capacitance]
-let cint6 = @c.xcolumn.xctia.xcint6.c1[capacitance]
-let cint7 = @c.xcolumn.xctia.xcint7.c1[capacitance]
-let cint8 = @c.xcolumn.xctia.xcint8.c1[capacitance]
-let cint = cint1 + cint2 + cint3 + cint4 + cint5 + cint6 + cint7 + cint8
-echo "cint_farad = $&cint"
+* every capacitor's value at this corner, for Cint
+show c : capacitance > capacitors.txt
 wrdata column.txt v(vout) v(vdd) v(bol_act) v(bol_blind) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
 .endc
 .end

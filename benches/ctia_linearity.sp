@@ -36,10 +36,10 @@ set wr_vecnames
 option numdgt=10
 
 * input tail headroom at the 0.8 V common mode, in reset
+* Read by name, because an extracted CTIA keeps no @m device parameters.
 op
 let tail_vds_v = v(xcolumn.xctia.xota.tail)
-let tail_margin_v = @m.xcolumn.xctia.xota.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xcolumn.xctia.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
-print tail_vds_v tail_margin_v
+print tail_vds_v
 
 * Both currents are sized to take vout 2 mV past 1.25 V and 0.35 V in 50 us,
 * because Cint moves by 12 % between corners. The trial integrates up with 100 nA.

@@ -10,6 +10,7 @@ import numpy as np
 from felsa.deck import BenchError, compose, signoff_environment, startup
 from felsa.search import Search, residual_lsb
 from felsa.libngspice import Simulator
+from felsa.ngspice_output import kit_capacitors, read_shown
 from felsa.step import neighbour, step_ratio
 from felsa.transient import slope
 
@@ -34,7 +35,6 @@ RATIO     = 1 / 1.027
 SWING     = (0.35, 1.25)
 BLIND     = "v.xbol.vblind#branch"
 CODE_PINS = ["xcolumn.code%d" % bit for bit in range(4)]
-CINT      = " + ".join("@c.xcolumn.xctia.xcint%d.c1[capacitance]" % unit for unit in range(1, 9))
 
 CIRCUIT = """
 * references, bolometers and loads
@@ -218,7 +218,13 @@ def main():
     tester.check_code(SLOTS - 1)
     if tester.search.kept is None or tester.codes[KEPT] != tester.search.kept:
         raise BenchError("the search ended without a kept code")
-    cint = simulator.value(CINT)
+    # an extracted CTIA renames its capacitors, so they are found in a listing
+    listing = environment["folder"] / "capacitors.txt"
+    simulator.command("show c : capacitance > %s" % listing)
+    try:
+        cint, units = kit_capacitors(read_shown(listing, "capacitance"), "xcolumn.xctia")
+    except ValueError as error:
+        raise BenchError("no Cint: %s" % error) from error
     if not 5e-12 < cint < 20e-12:
         raise BenchError("Cint of %.3g F is not near 10 pF" % cint)
 
@@ -241,6 +247,7 @@ def main():
     print("residual_na = %.4f" % (1e9 * residual["current"]))
     print("blind_ua = %.4f" % (1e6 * residual["blind"]))
     print("cint_pf = %.4f" % (1e12 * cint))
+    print("cint_units = %d" % units)
     print("run_s = %.0f" % seconds)
 
 

@@ -73,3 +73,50 @@ def read_printed(path, name):
         return printed(text, name)
     except ValueError as error:
         raise ValueError("%s: %s" % (path, error)) from error
+
+
+def read_shown(path, parameter):
+    """One parameter of every device in a `show` listing, by device name.
+
+    ngspice prints devices three to a block, a `device` line of names over a
+    line for each parameter. A block whose parameter line is missing or does
+    not match its names fails.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError("cannot read %s: %s" % (path, error)) from error
+
+    values = {}
+    names = None
+    for words in lines:
+        if words[0] == "device":
+            if names:
+                raise ValueError("%s: %s has no %s line" % (path, names[0], parameter))
+            names = words[1:]
+        elif words[0] == parameter and names is not None:
+            if len(words) - 1 != len(names):
+                raise ValueError("%s: %d names over %d values" % (path, len(names), len(words) - 1))
+            for name, text in zip(names, words[1:]):
+                try:
+                    values[name] = float(text)
+                except ValueError as error:
+                    raise ValueError("%s: %s = %r is not a number" % (path, name, text)) from error
+            names = None
+    if names:
+        raise ValueError("%s: %s has no %s line" % (path, names[0], parameter))
+    if not values:
+        raise ValueError("%s lists no %s" % (path, parameter))
+    return values
+
+
+def kit_capacitors(capacitances, block):
+    """Sum of the kit capacitors (each a subcircuit holding c1) directly
+    inside block, such as xcolumn.xctia, from a `show c : capacitance`
+    listing; wire capacitors of an extracted block are left out."""
+    pattern = re.compile(r"^c\.%s\.[^.]+\.c1$" % re.escape(block))
+    units = [value for name, value in capacitances.items() if pattern.match(name)]
+    if not units:
+        raise ValueError("no kit capacitor lies in %s" % block)
+    return sum(units), len(units)

@@ -94,7 +94,12 @@ def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, 
             level[time >= 125e-6] = 0.5 * 1.62
         pins.append(level)
     write_table(folder / "column.txt", NAMES, [time, vout, vdd, vdd - bias, vdd - bias, blind] + pins)
-    (folder / "run.log").write_text("cint_farad = %.6e\n" % cint)
+    # eight kit units in the CTIA, and capacitors that are not Cint
+    names = ["c.xcolumn.xctia.x%d.c1" % unit for unit in range(8)] + ["c.xcolumn.xctia.cw0", "c.xcolumn.xcore.x3.c1"]
+    values = [cint / 8] * 8 + [1e-12, 2e-12]
+    blocks = ["     device " + " ".join(names[k:k + 3]) + "\ncapacitance " + " ".join("%.9e" % value for value in values[k:k + 3])
+              for k in range(0, len(names), 3)]
+    (folder / "capacitors.txt").write_text(" Capacitor: Fixed capacitor\n" + "\n".join(blocks) + "\n")
 
 
 def test_column_residual_and_startup(tmp_path):
@@ -105,6 +110,7 @@ def test_column_residual_and_startup(tmp_path):
     assert float(printed["residual_lsb"]) == pytest.approx(8.6e-9 / 5.85e-9, rel=1e-3)
     assert float(printed["startup_us"]) == pytest.approx(15 + 0.5 * np.log(200), abs=0.05)
     assert int(printed["code_read"]) == 11
+    assert int(printed["cint_units"]) == 8
 
 
 def test_column_residual_sign(tmp_path):
@@ -155,7 +161,7 @@ def test_column_refuses(tmp_path, change):
 
 def test_column_missing_capacitance_fails(tmp_path):
     write_column(tmp_path)
-    (tmp_path / "run.log").write_text("nothing here\n")
+    (tmp_path / "capacitors.txt").write_text("nothing here\n")
     code, _ = run_post("benches.column", tmp_path)
     assert code != 0
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from felsa.ngspice_output import printed, read_printed, read_table
+from felsa.ngspice_output import kit_capacitors, printed, read_printed, read_shown, read_table
 
 TABLE = """ frequency       v(b)            v(b)            i(v1)           i(v1)
  1.00000000e+03  9.99960523e-01 -6.28293727e-03 -3.94768591e-08 -6.28293727e-06
@@ -73,3 +73,46 @@ def test_printed_value_only_one():
 def test_printed_value_only_one_refuses(text):
     with pytest.raises(ValueError):
         printed(text, "felsa_value", only=True)
+
+
+# ----------------------------------------------------------------------------
+# show listings
+# ----------------------------------------------------------------------------
+
+SHOWN = """ Capacitor: Fixed capacitor
+     device   c.xcolumn.xctia.cw5  c.xcolumn.xctia.x3.c1  c.xcolumn.xctia.x12.c1
+      model                     C                      C                       C
+capacitance                 2e-15               1.25e-12                1.2e-12
+     device   c.xcolumn.xcore.x29.c1  c.xcolumn.xctia.xcint1.xinner.c1
+      model                        C                                 C
+capacitance                  1.8e-12                             7e-13
+"""
+
+
+def test_shown_capacitors(tmp_path):
+    path = tmp_path / "capacitors.txt"
+    path.write_text(SHOWN)
+    values = read_shown(path, "capacitance")
+    assert values["c.xcolumn.xctia.cw5"] == pytest.approx(2e-15)
+    assert values["c.xcolumn.xcore.x29.c1"] == pytest.approx(1.8e-12)
+    total, count = kit_capacitors(values, "xcolumn.xctia")
+    assert count == 2
+    assert total == pytest.approx(2.45e-12)
+
+
+def test_kit_capacitors_absent():
+    with pytest.raises(ValueError):
+        kit_capacitors({"c.xcolumn.xctia.cw5": 2e-15}, "xcolumn.xctia")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "     device   c.a  c.b\ncapacitance   1e-12\n",
+    "     device   c.a  c.b\n      model   C  C\n",
+    "     device   c.a\ncapacitance   wide\n",
+])
+def test_shown_garbled(tmp_path, text):
+    path = tmp_path / "capacitors.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_shown(path, "capacitance")
