@@ -66,8 +66,10 @@ setup:
 sequence: netlist layout
 	signoff sim $(CONFIG) sequence --corner tt
 
-signoff: netlist layout
+signoff: netlist layout lef
 	signoff run signoff/skim_core.toml
+	signoff run signoff/ctia.toml
+	signoff run signoff/bias_gen.toml
 	signoff run $(CONFIG)
 
 # runs and core-minutes by bench and fault, from the last signoff runs

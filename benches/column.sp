@@ -82,7 +82,8 @@ Xcolumn  vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset trim_clk trim_sdi tr
 
 * Cint is summed from the CTIA's kit capacitors, whose value follows the
 * corner, so the residual is read in charge and not against a nominal 10 pF.
-* They are listed by show, because an extracted CTIA renames them.
+* They are listed by show, because an extracted CTIA renames them, and with
+* altshow set, which prints each name whole.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -111,6 +112,7 @@ delete all
 resume
 
 * every capacitor's value at this corner, for Cint
+set altshow
 show c : capacitance > capacitors.txt
 wrdata column.txt v(vout) v(vdd) v(bol_act) v(bol_blind) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
 .endc

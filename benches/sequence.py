@@ -218,8 +218,10 @@ def main():
     tester.check_code(SLOTS - 1)
     if tester.search.kept is None or tester.codes[KEPT] != tester.search.kept:
         raise BenchError("the search ended without a kept code")
-    # an extracted CTIA renames its capacitors, so they are found in a listing
+    # an extracted CTIA renames its capacitors, so they are found in a
+    # listing, with altshow set, which prints each name whole
     listing = environment["folder"] / "capacitors.txt"
+    simulator.command("set altshow")
     simulator.command("show c : capacitance > %s" % listing)
     try:
         cint, units = kit_capacitors(read_shown(listing, "capacitance"), "xcolumn.xctia")

@@ -76,11 +76,11 @@ def read_printed(path, name):
 
 
 def read_shown(path, parameter):
-    """One parameter of every device in a `show` listing, by device name.
+    """One parameter of every device in a `show` listing written with
+    altshow set, by device name.
 
-    ngspice prints devices three to a block, a `device` line of names over a
-    line for each parameter. A block whose parameter line is missing or does
-    not match its names fails.
+    That listing gives each device a line of its own name and a colon, then
+    a line for each parameter. A device without the parameter fails.
     """
     try:
         with open(path) as handle:
@@ -89,23 +89,22 @@ def read_shown(path, parameter):
         raise ValueError("cannot read %s: %s" % (path, error)) from error
 
     values = {}
-    names = None
+    device = None
     for words in lines:
-        if words[0] == "device":
-            if names:
-                raise ValueError("%s: %s has no %s line" % (path, names[0], parameter))
-            names = words[1:]
-        elif words[0] == parameter and names is not None:
-            if len(words) - 1 != len(names):
-                raise ValueError("%s: %d names over %d values" % (path, len(names), len(words) - 1))
-            for name, text in zip(names, words[1:]):
-                try:
-                    values[name] = float(text)
-                except ValueError as error:
-                    raise ValueError("%s: %s = %r is not a number" % (path, name, text)) from error
-            names = None
-    if names:
-        raise ValueError("%s: %s has no %s line" % (path, names[0], parameter))
+        if len(words) == 1 and words[0].endswith(":"):
+            if device:
+                raise ValueError("%s: %s has no %s line" % (path, device, parameter))
+            device = words[0][:-1]
+        elif words[0] == parameter and device:
+            if len(words) != 2:
+                raise ValueError("%s: %s has %d values" % (path, device, len(words) - 1))
+            try:
+                values[device] = float(words[1])
+            except ValueError as error:
+                raise ValueError("%s: %s = %r is not a number" % (path, device, words[1])) from error
+            device = None
+    if device:
+        raise ValueError("%s: %s has no %s line" % (path, device, parameter))
     if not values:
         raise ValueError("%s lists no %s" % (path, parameter))
     return values

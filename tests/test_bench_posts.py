@@ -97,9 +97,8 @@ def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, 
     # eight kit units in the CTIA, and capacitors that are not Cint
     names = ["c.xcolumn.xctia.x%d.c1" % unit for unit in range(8)] + ["c.xcolumn.xctia.cw0", "c.xcolumn.xcore.x3.c1"]
     values = [cint / 8] * 8 + [1e-12, 2e-12]
-    blocks = ["     device " + " ".join(names[k:k + 3]) + "\ncapacitance " + " ".join("%.9e" % value for value in values[k:k + 3])
-              for k in range(0, len(names), 3)]
-    (folder / "capacitors.txt").write_text(" Capacitor: Fixed capacitor\n" + "\n".join(blocks) + "\n")
+    listing = "".join("%s:\n    model              = C\ncapacitance   %.9e\n" % pair for pair in zip(names, values))
+    (folder / "capacitors.txt").write_text(listing)
 
 
 def test_column_residual_and_startup(tmp_path):

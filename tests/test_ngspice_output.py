@@ -79,13 +79,21 @@ def test_printed_value_only_one_refuses(text):
 # show listings
 # ----------------------------------------------------------------------------
 
-SHOWN = """ Capacitor: Fixed capacitor
-     device   c.xcolumn.xctia.cw5  c.xcolumn.xctia.x3.c1  c.xcolumn.xctia.x12.c1
-      model                     C                      C                       C
-capacitance                 2e-15               1.25e-12                1.2e-12
-     device   c.xcolumn.xcore.x29.c1  c.xcolumn.xctia.xcint1.xinner.c1
-      model                        C                                 C
-capacitance                  1.8e-12                             7e-13
+SHOWN = """c.xcolumn.xctia.cw5:
+    model              = C
+capacitance                 2e-15
+c.xcolumn.xctia.x3.c1:
+    model              = C
+capacitance                 1.25e-12
+c.xcolumn.xctia.x12.c1:
+    model              = C
+capacitance                 1.2e-12
+c.xcolumn.xcore.x29.c1:
+    model              = C
+capacitance                 1.8e-12
+c.xcolumn.xctia.xcint1.xinner.c1:
+    model              = C
+capacitance                 7e-13
 """
 
 
@@ -107,9 +115,10 @@ def test_kit_capacitors_absent():
 
 @pytest.mark.parametrize("text", [
     "",
-    "     device   c.a  c.b\ncapacitance   1e-12\n",
-    "     device   c.a  c.b\n      model   C  C\n",
-    "     device   c.a\ncapacitance   wide\n",
+    "c.a:\ncapacitance   1e-12  2e-12\n",
+    "c.a:\n    model   = C\nc.b:\ncapacitance   1e-12\n",
+    "c.a:\n    model   = C\n",
+    "c.a:\ncapacitance   wide\n",
 ])
 def test_shown_garbled(tmp_path, text):
     path = tmp_path / "capacitors.txt"
