@@ -113,6 +113,7 @@ crossings: netlist layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 DRAWN      := skim_core ctia bias_gen
+NARROW     := ctia bias_gen  # drawn within the 34 um column
 
 .PHONY: layout lef extract layout-plot
 
@@ -141,6 +142,9 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl cells/%.spice
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/lef/$*/$*.lef || { tail -20 build/lef/$*/magic.log; echo "lef: none written for $*"; exit 1; }
 	cp build/lef/$*/$*.lef $@
+	$(if $(filter $*,$(NARROW)),awk '$$1 == "SIZE" {seen = 1; print "lef: $* is " $$2 " um wide"; \
+	  if ($$2 > 34) {print "lef: $* is wider than the 34 um column"; exit 1}} \
+	  END {if (!seen) {print "lef: $* has no SIZE"; exit 1}}' $@ || { rm -f $@; exit 1; })
 
 extract: layout
 	signoff extract signoff/skim_core.toml skim_core
