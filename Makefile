@@ -153,6 +153,12 @@ extract: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout_devices.png \
+	  --hide capm met3 via3 met4 via4 met5
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/ctia.gds ctia doc/plots/layout_ctia.png
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/ctia.gds ctia doc/plots/layout_ctia_devices.png \
+	  --hide capm met3 via3 met4 via4 met5
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/bias_gen.gds bias_gen doc/plots/layout_bias_gen.png
 
 # ----------------------------------------------------------------------------
 # Flow

@@ -238,6 +238,18 @@ of commit 0df942e). With steps this long the start-up time read at the next
 point was up to 0.25 us late, so the crossing of the band's edge is now
 interpolated between two points.
 
+3.10 Cint lost when the CTIA was extracted
+------------------------------------------
+
+The column and sequence benches summed Cint from the eight kit capacitors by
+their schematic names (xcint1 to xcint8). An extracted CTIA names its devices
+by number, so those names no longer exist. Both benches now list every
+capacitor with ngspice's show command and sum the kit units that lie directly
+in the CTIA. The plain listing cuts each name to 21 characters, which left
+every unit named c.xcolumn.xctia.xcint, so the listing is written with altshow
+set, which prints each name whole. The column bench on the schematic gave the
+same figures as before the change (tt, 10 pF from 8 units).
+
 4. Drawn skimming core
 ======================
 

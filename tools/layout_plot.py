@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900
+SIZE = 900
 HIDDEN = {"areaid", "prBoundary", "boundary", "text", "pin", "label"}
 
 
@@ -53,9 +53,11 @@ def main():
         if any(word in node.source + node.name for word in hidden):
             node.visible = False
 
-    height = int(WIDTH * box.height() / box.width()) + 1
+    # the longer side takes the picture's full size, so a tall block stays small
+    scale = SIZE / max(box.width(), box.height())
+    width, height = int(box.width() * scale) + 1, int(box.height() * scale) + 1
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(args.png, WIDTH, height)
+    view.save_image(args.png, width, height)
     print("layout_plot: %s, %.1f um x %.1f um = %.0f um2" % (
         args.png, box.width(), box.height(), box.width() * box.height()))
 
