@@ -9,14 +9,14 @@
 Xota   vdd vss vcm sense vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia_ota
 
 * integrating capacitor, 8 units of 1.25 pF
-XCint1 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ bottom plate (c1, met3) on vout, off the summing node
-XCint2 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
-XCint3 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
-XCint4 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
-XCint5 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
-XCint6 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
-XCint7 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
-XCint8 x vout sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85  $ as XCint1
+XCint1 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ bottom plate (c1, met3) on vout; the area of a 24.85 um square in a shape that stacks eight in the 34 um column
+XCint2 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
+XCint3 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
+XCint4 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
+XCint5 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
+XCint6 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
+XCint7 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
+XCint8 x vout sky130_fd_pr__cap_mim_m3_1 W=30    L=20.58  $ as XCint1
 
 * reset switch, closed while reset is high
 XMsn   x        vclose   vout vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 kOhm with its pair at ss, 1.62 V and -20 C

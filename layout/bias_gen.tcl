@@ -53,15 +53,6 @@ set pbias_bus_y  11.78
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-# Tap ring of 0.29 um strips with li and met1, outer edges given
-proc tap_ring {diff cont x1 y1 x2 y2} {
-    set w 0.29
-    draw::tap_strip $diff $cont $x1 $y1 $x2 [expr {$y1 + $w}]
-    draw::tap_strip $diff $cont $x1 [expr {$y2 - $w}] $x2 $y2
-    draw::tap_strip $diff $cont $x1 [expr {$y1 + $w}] [expr {$x1 + $w}] [expr {$y2 - $w}]
-    draw::tap_strip $diff $cont [expr {$x2 - $w}] [expr {$y1 + $w}] $x2 [expr {$y2 - $w}]
-}
-
 # Vertical met2 line of 0.3 um
 proc line {x y1 y2} {
     draw::fill metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
@@ -204,14 +195,14 @@ proc pcascode {} {
 # ----------------------------------------------------------------------------
 
 proc rings {} {
-    tap_ring psubdiff psubdiffcont $::nring_left $::nring_bottom $::nring_right $::nring_top
+    draw::tap_ring psubdiff psubdiffcont $::nring_left $::nring_bottom $::nring_right $::nring_top
 
     draw::fill nwell $::cwell_x $::cwell_y $::width $::cwell_top
-    tap_ring nsubdiff nsubdiffcont [expr {$::cwell_x + 0.18}] [expr {$::cwell_y + 0.18}] \
+    draw::tap_ring nsubdiff nsubdiffcont [expr {$::cwell_x + 0.18}] [expr {$::cwell_y + 0.18}] \
         [expr {$::width - 0.18}] [expr {$::cwell_top - 0.18}]
 
     draw::fill nwell 0 $::pwell_y $::pwell_right $::height
-    tap_ring nsubdiff nsubdiffcont 0.18 [expr {$::pwell_y + 0.18}] \
+    draw::tap_ring nsubdiff nsubdiffcont 0.18 [expr {$::pwell_y + 0.18}] \
         [expr {$::pwell_right - 0.18}] [expr {$::height - 0.18}]
 
     # the replica well's vdd up the right side to the rail

@@ -94,6 +94,16 @@ proc draw::tap_strip {diff cont x1 y1 x2 y2} {
     }
 }
 
+# Ring of 0.29 um tap strips with li and met1, outer edges given, so that
+# the ring can carry a supply rail
+proc draw::tap_ring {diff cont x1 y1 x2 y2} {
+    set w 0.29
+    tap_strip $diff $cont $x1 $y1 $x2 [expr {$y1 + $w}]
+    tap_strip $diff $cont $x1 [expr {$y2 - $w}] $x2 $y2
+    tap_strip $diff $cont $x1 [expr {$y1 + $w}] [expr {$x1 + $w}] [expr {$y2 - $w}]
+    tap_strip $diff $cont [expr {$x2 - $w}] [expr {$y1 + $w}] $x2 [expr {$y2 - $w}]
+}
+
 # Ring of 0.17 um on li, outer edges given. The contacts stop short of the
 # corners, as in the kit generator's own guard rings.
 proc draw::ring {diff cont x1 y1 x2 y2} {
