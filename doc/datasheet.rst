@@ -591,29 +591,96 @@ of codes.
 10. Layout
 ==========
 
-The skimming core is drawn by layout/skim_core.tcl from the kit's device
-generators and measures 162.4 um by 73.5 um. The 207 mirror and trim units
-(W = 2 um, L = 7 um) form one common-centroid array of 23 rows of 9 units with
-a ring of dummies, cut by four p-tap columns, so that every net's centroid
-lies on the array's centre and the 1-unit leg sits at the centre itself. The
-cascodes, the steering switches and the complement inverters lie beside the
-array. Both bias loops lie to its right, each with its input pair and its
-loads interdigitated between dummies and its pass device in its own n-well
-tied to the bolometer node. The eight 30 um by 30 um compensation capacitors
-lie over the array and are reached on met5. Every port and the six internal
-nets that the loops bench probes are labelled in the top cell.
+Three blocks are drawn, each by one Magic script from the kit's device
+generators with fixed coordinates and no router, and each is checked by
+Magic's full rules, the kit's KLayout deck and netgen LVS, extracted with
+capacitance only and simulated from that extraction in every bench. Each has
+a LEF abstract written from its GDS by ``make lef``. The table below gives
+their outlines, read from those LEF abstracts, and their areas as signoff
+measured them.
 
-The pictures are drawn by ``tools/layout_plot.py`` from the GDS that
-``make layout`` builds, first with every layer and then without the
-capacitors and the metals above met2:
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 18 22
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Goal
+   * - skimming core, skim_core
+     - 162.37
+     - 73.53
+     - 11,938
+     - at most 12,000 um2
+   * - CTIA, ctia
+     - 34.00
+     - 173.78
+     - 5,908.5
+     - at most 6,800 um2
+   * - bias generator, bias_gen
+     - 32.53
+     - 14.84
+     - 482.75
+     - none
+
+The skimming core is drawn by layout/skim_core.tcl. The 207 mirror and trim
+units (W = 2 um, L = 7 um) form one common-centroid array of 23 rows of 9
+units with a ring of dummies, cut by four p-tap columns, so that every net's
+centroid lies on the array's centre and the 1-unit leg sits at the centre
+itself. The cascodes, the steering switches and the complement inverters lie
+beside the array. Both bias loops lie to its right, each with its input pair
+and its loads interdigitated between dummies and its pass device in its own
+n-well tied to the bolometer node. The eight 30 um by 30 um compensation
+capacitors lie over the array and are reached on met5. Every port and the six
+internal nets that the loops bench probes are labelled in the top cell. The
+core is still 162 um wide, so it does not yet fit the 34 um column.
+
+The CTIA is drawn by layout/ctia.tcl within the 34 um column. Cint is one
+column of eight units of 30 um by 20.58 um at a pitch of 21.5 um, their met3
+bottom plates joined into one plate on vout and their met4 top plates into
+one plate on x. Every device lies under that plate. From the top down there
+are the reset switch with its two inverters, just below where x leaves on
+met3, the input pair in two rows (ABBAABBA and BAABBAAB, end dummies on the
+tail), the PMOS group in one n-well (five rows of folding sources, ABBA, and
+two rows of PMOS cascodes, ABA and BAB, dummies at both ends), and the NMOS
+group (cascodes, mirror sinks and tail). A p-tap ring closes each NMOS group
+and an n-tap ring with bars between its rows closes the PMOS group. The
+mirror sinks have no dummies, because an L = 4 um dummy at each end would
+make their rows 34.6 um wide. x, sense, vcm, reset, vout and the supplies
+leave at the top edge toward the core, and the four CTIA bias lines at the
+bottom edge toward the bias generator. The extraction adds 450 fF between x
+and vout to the units (design failures record, section 6.7).
+
+The bias generator is drawn by layout/bias_gen.tcl. The reference XMref, its
+copies XMsp and XMsc and the unit diodes XMota and XMnb form one row of seven
+equal W = 2 um, L = 4 um units, turned alike and with a dummy at each end,
+with the reference in the middle. The PMOS unit XMpb and its copies XMso,
+XMsn and XMsk form one row of six W = 4 um, L = 4 um units with dummies, in
+its own n-well. The two cascode replicas lie beside them. The units are not
+interdigitated, because each is a single finger. The five output lines leave
+at the top edge on met2 and ibias at the bottom edge.
+
+The pictures are drawn by ``make layout-plot`` (tools/layout_plot.py) from
+the GDS that ``make layout`` builds. The core is shown first with every layer
+and then without the capacitors and the metals above met2:
 
 .. image:: plots/layout.png
 
 .. image:: plots/layout_devices.png
 
+The CTIA with every layer and without the capacitors and the metals above
+met2, and the bias generator:
+
+.. image:: plots/layout_ctia.png
+
+.. image:: plots/layout_ctia_devices.png
+
+.. image:: plots/layout_bias_gen.png
+
 The trim register is placed and routed by the stock OpenROAD flow
-(flow/run.sh) in a 60 um by 60 um block, which is not merged with the
-drawn core.
+(flow/run.sh) in a 60 um by 60 um block. The column is not yet assembled from
+the drawn blocks.
 
 11. Open items
 ==============

@@ -560,3 +560,62 @@ further cut in flicker noise can meet the row at tt or ff. The mirror's
 flicker noise fell as the square root of its gate area in (a). At ss the row
 would need the mirror's flicker noise at about 15 pA against 36 pA in (c),
 which is about eleven times today's gate area.
+
+6. Drawn CTIA and bias generator
+================================
+
+6.1 Cint squares too tall for the column
+----------------------------------------
+
+Eight 24.85 um square units stacked in one column of the 34 um width need
+about 7,100 um2 with their plate margins, against the CTIA's area goal of
+6,800 um2. The units are now 30 um by 20.58 um, the same area within 0.02 %
+(4,939.2 against 4,940.2 um2 in all), at a pitch of 21.5 um. The drawn CTIA
+measures 34.0 um by 173.8 um, 5,908.5 um2.
+
+6.2 Switch risers too near the pfet's contacts
+----------------------------------------------
+
+The met1 risers that join the reset switch's halves to x and vout were first
+placed at the offset that suits the 0.15 um devices, 0.085 um from the
+contact columns of the 0.35 um switch pfet (met1.2). They now stand 0.75 um
+to each side of the switch.
+
+6.3 Notch left by a via pad
+---------------------------
+
+A via pad 0.125 um below a met1 stub on the same riser left a notch that
+Magic counts as a met1 spacing error. The via was lowered by 0.1 um.
+
+6.4 Unused gate contact pads below the minimum met1 area
+--------------------------------------------------------
+
+The gencells of the 0.15 um and 0.35 um switch and driver devices leave their
+unused gate contact pads below the minimum met1 area (met1.6). They are
+widened to 0.4 um.
+
+6.5 PMOS rows far from an n-tap
+-------------------------------
+
+The middle rows of the CTIA's PMOS group (folding sources and cascodes) lay
+16 um from the n-tap ring, against 15 um (LU.3). N-tap bars now run between
+the PMOS rows.
+
+6.6 Tap implant past the outline
+--------------------------------
+
+The bias generator's p-tap ring first sat on the cell's left and bottom
+edges, so its implant reached 0.13 um beyond them and the LEF gave an origin
+of 0.13 um by 0.13 um. The ring was moved 0.13 um inward.
+
+6.7 Overlap capacitance between x and vout
+------------------------------------------
+
+Magic's extraction of the CTIA gives 450 fF between x and vout beside the
+eight Cint units, 4.5 % of Cint, from the met4 of the top plates over the
+met3 of the bottom plate across the capacitor area. The compensation
+capacitors of the drawn core show the same (341 fF a group). Whether the
+extraction counts an overlap that capm shields was not traced. The column and
+sequence benches divide by the sum of the kit units, so the step ratio on the
+extracted column reads 0.955 against 0.999 on the schematic (column bench at
+tt), and a residual is read 4.5 % low. Both rows hold by a wide margin.
