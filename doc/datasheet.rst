@@ -31,10 +31,11 @@ bit leaves on trim_sdo from a stage that changes on the falling edge, so that
 640 columns form one chain with half a clock period of hold margin between
 neighbours. The register resets to code 8.
 
-The skimming core (both bias loops, the blind mirror and the trim DAC) is
-drawn in Magic, and every figure of a row that involves it comes from its
-extracted netlist. The bias generator, the CTIA and the register are
-simulated from their schematics, with junction areas and estimated wire loads.
+The skimming core (both bias loops, the blind mirror and the trim DAC), the
+CTIA and the bias generator are drawn in Magic, and every figure of a row
+that involves them comes from their extracted netlists. The trim register is
+simulated from its synthesized netlist of the kit's cells, and the wire from
+the core to the CTIA from an estimated load, until the column is assembled.
 An error-and-noise model, whose parameters come from block benches on the same
 netlist and mismatch draw, predicts the trimmed fixed pattern of a whole
 640-column array.

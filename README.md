@@ -139,14 +139,15 @@ under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 The first command installs the Debian and Python packages (as root, or
-through sudo). The second builds the trim register's netlists and the core's
-layout, runs the model bench on 40 fixed-seed mismatch samples at the slow
-corner (the transistor trim at 27 C with its check at -20 C and 80 C, and the
-block benches, on the extracted core), and trims 640 columns on the model. It
+through sudo). The second builds the trim register's netlists and the
+layouts of the drawn blocks, runs the model bench on 40 fixed-seed mismatch
+samples at the slow corner (the transistor trim at 27 C with its check at
+-20 C and 80 C, and the block benches, on the extracted blocks), and trims
+640 columns on the model. It
 prints the post-trim figures of section 7 of the datasheet, redraws the two
-array plots and rewrites doc/trim.rst. At commit b2ac262 it took
-10 minutes on 8 cores with 5 runs in parallel (`make trim JOBS=5`), beside
-three other ngspice runs.
+array plots and rewrites doc/trim.rst. At commit b2ac262, before the CTIA
+and the bias generator were drawn, it took 10 minutes on 8 cores with 5 runs
+in parallel (`make trim JOBS=5`), beside three other ngspice runs.
 
 ```
 make setup
