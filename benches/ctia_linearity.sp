@@ -11,9 +11,15 @@ Xbolo   vdd bol_act bol_blind felsa_bolometers ratio=1
 Xcode   code3 code2 code1 code0 code_sources
 Cload   vout 0 1p
 
-* column, core joined to the CTIA input through a meter
-Xcolumn vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset x_core x code3 code2 code1 code0 vout
-+       column_op
+* column blocks in felsa_column order, core joined to the CTIA input through
+* a meter
+* They stand at the top level, where signoff finds the CTIA's inner nets by
+* their schematic names in its extraction too.
+Xbias   vdd 0 ibias ota_bias ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode bias_gen
+Xcore   vdd 0 vbias bol_act bol_act bol_blind bol_blind x_core code3 code2 code1 code0 ota_bias
++       skim_core
+Xctia   vdd 0 x x vcm ctia_reset vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia
+Cwire_x x_core 0 50f
 Vcore   x_core x 0
 
 * reset until 70 us, then integrate up, reset, integrate down, reset, 5 us each reset
@@ -38,7 +44,7 @@ option numdgt=10
 * input tail headroom at the 0.8 V common mode, in reset
 * Read by name, because an extracted CTIA keeps no @m device parameters.
 op
-let tail_vds_v = v(xcolumn.xctia.xota.tail)
+let tail_vds_v = v(xctia.xota.tail)
 print tail_vds_v
 
 * Both currents are sized to take vout 2 mV past 1.25 V and 0.35 V in 50 us,

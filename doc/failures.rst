@@ -250,6 +250,22 @@ every unit named c.xcolumn.xctia.xcint, so the listing is written with altshow
 set, which prints each name whole. The column bench on the schematic gave the
 same figures as before the change (tt, 10 pF from 8 units).
 
+3.11 CTIA nets inside the column netlist lost on extraction
+-----------------------------------------------------------
+
+signoff finds an inner net of a drawn block by its schematic name only where
+the block is placed at the deck's top level, as the loops bench places the
+core. The ctia_linearity bench reached the CTIA through column_op, so on the
+extracted CTIA its tail probe v(xcolumn.xctia.xota.tail) named no vector and
+every run failed (make crossings at 179bbe7, six of six cold crossings). The
+nodeset on the CTIA's mirror node was dropped the same way with a warning, so
+every operating point of the dac bench fell back to gmin stepping again. The
+ctia_linearity bench now places the column's blocks at its top level, and the
+nodeset names the node both ways, the extracted name joining the levels below
+the CTIA by underscores. A test checks that every nodeset names a net of the
+schematics, or a net of a drawn block as its extraction names it, and that
+each amplifier node of the CTIA is named both ways.
+
 4. Drawn skimming core
 ======================
 

@@ -179,9 +179,23 @@ def circuit_nets(paths):
     return circuits
 
 
+DRAWN = {"skim_core", "ctia", "bias_gen"}
+
+
+def nets_below(circuits, circuit, prefix=""):
+    """Every net of a circuit and of the circuits below it, named as an
+    extraction names them, the levels joined by underscores."""
+    nets = {prefix + net for net in circuits[circuit][0]}
+    for instance, child in circuits[circuit][1].items():
+        if child in circuits:
+            nets |= nets_below(circuits, child, prefix + instance + "_")
+    return nets
+
+
 def test_nodesets_name_schematic_nets():
     # A nodeset on a net that is gone is dropped with a warning, and every
-    # operating point falls back to gmin stepping again.
+    # operating point falls back to gmin stepping again. A net inside a drawn
+    # block may also be named as the block's extraction names it.
     starts = ROOT / "benches" / "column_op_nodesets.spice"
     nodesets = re.findall(r"v\(([^)]+)\)", " ".join(
         line for line in spice_lines(starts) if line.lower().startswith(".nodeset")))
@@ -196,4 +210,15 @@ def test_nodesets_name_schematic_nets():
             circuit = None
             for instance in path:
                 circuit = circuits[circuit][1][instance]
-            assert net in circuits[circuit][0], (deck, name)
+            if circuit in DRAWN:
+                assert net in nets_below(circuits, circuit), (deck, name)
+            else:
+                assert net in circuits[circuit][0], (deck, name)
+
+
+def test_nodesets_reach_the_extracted_ctia():
+    # The CTIA's amplifier nets are named both ways, or the extracted CTIA
+    # loses its nodeset.
+    starts = (ROOT / "benches" / "column_op_nodesets.spice").read_text().lower()
+    for name in re.findall(r"v\((xcolumn\.xctia\.xota\.[a-z_]+)\)", starts):
+        assert "v(%s)" % name.replace("xctia.xota.", "xctia.xota_") in starts
