@@ -119,7 +119,8 @@ section 3.
      - A pfet_01v8_lvt input pair at 0.8 V leaves its tail 0.12 V.
      - moderate
      - nfet_01v8_lvt input pair, W = 80 um in 16 fingers.
-     - ctia_linearity: tail_vds_v, tail_margin_v
+     - ctia_linearity: tail_vds_v (and tail_margin_v, over the kit's vdsat,
+       until the CTIA was drawn; an extraction keeps no @m parameters)
      - 0.312 V (0.201 V over saturation)
      - 0.338 V (0.230 V over saturation)
    * - R10
@@ -291,6 +292,108 @@ The last three rows come from the same command on the extracted core, on
 configuration. The drawn units spread a little wider than the schematic's
 (1-unit leg sigma 0.031 against 0.027 units), and the worst DNL stays under
 0.3 LSB.
+
+The crossings were run again with ``make crossings`` on 2026-12-21 at commit
+f6fa73e, once the CTIA and the bias generator were drawn, so that every bench
+simulated the extracted skimming core, CTIA and bias generator, with the
+register from its synthesized netlist. Every row of the benches that were run
+was met at every crossing. The table below has the columns of the first one.
+The one-code step ratio now reads about 0.955, because the extraction adds
+450 fF between x and vout to the Cint units that the bench divides by (design
+failures record, section 6.7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 9 13 8 9 13 7
+
+   * - Crossing
+     - Loop phase margin, active and blind (deg)
+     - Least headroom (V)
+     - DAC LSB (%) and DNL (LSB)
+     - CTIA phase margin (deg)
+     - CTIA line deviation (%)
+     - Column residual (LSB) and step ratio
+     - Rows met
+   * - ss, 1.62 V, -20 C
+     - 68.3, 77.5
+     - 0.235
+     - 1.0004, 0.0006
+     - 70.3
+     - 0.123
+     - -0.049, 0.955
+     - yes
+   * - sf, 1.62 V, -20 C
+     - 68.5, 77.6
+     - 0.143
+     - 1.0005, 0.0006
+     - 69.5
+     - 0.122
+     - -0.060, 0.955
+     - yes
+   * - fs, 1.62 V, -20 C
+     - 67.0, 76.3
+     - 0.497
+     - 1.0004, 0.0007
+     - 69.5
+     - 0.122
+     - -0.046, 0.955
+     - yes
+   * - ff, 1.62 V, 80 C
+     - 78.7, 79.6
+     - 0.477
+     - 1.0004, 0.0002
+     - 71.4
+     - 0.154
+     - -0.060, 0.955
+     - yes
+   * - fs, 1.62 V, 80 C
+     - 78.4, 79.3
+     - 0.572
+     - 1.0003, 0.0002
+     - 71.8
+     - 0.158
+     - -0.051, 0.955
+     - yes
+   * - ss, 1.62 V, 80 C
+     - 79.4, 80.4
+     - 0.312
+     - 1.0003, 0.0002
+     - 72.1
+     - 0.155
+     - -0.054, 0.955
+     - yes
+   * - ff, 1.98 V, -20 C
+     - 66.4, 76.2
+     - 0.473
+     - 1.0005, 0.0006
+     - 68.2
+     - 0.112
+     - -0.050, 0.956
+     - yes
+   * - sf, 1.98 V, -20 C
+     - 67.6, 77.3
+     - 0.216
+     - 1.0005, 0.0006
+     - 68.5
+     - 0.114
+     - -0.053, 0.956
+     - yes
+   * - ss, 1.62 V, -20 C, res and cap low
+     - 66.1, 76.1
+     - 0.235
+     - 1.0004, 0.0006
+     - 70.3
+     - 0.112
+     - -0.049, 0.950
+     - yes
+   * - ff, 1.98 V, 80 C, res and cap high
+     - 79.3, 80.3
+     - 0.555
+     - 1.0004, 0.0001
+     - 70.1
+     - 0.154
+     - -0.055, 0.960
+     - yes
 
 4. Loop probes
 ==============
