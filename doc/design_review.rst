@@ -395,6 +395,14 @@ failures record, section 6.7).
      - -0.055, 0.960
      - yes
 
+The trim DAC under 20 fixed-seed mismatch samples at the skewed sections ran
+in the same target at f6fa73e. Every sample met the specification's limits
+at each of sf and fs at 1.62 V and fs at 1.98 V, all at -20 C: LSB 0.981 to
+1.015 %, worst DNL 0.242 LSB, 1-unit leg 0.957 to 1.082 units, 20 of 20
+monotonic. The draws differ from those of the earlier runs, because the
+extracted bias generator, which comes first in the column, now holds other
+devices than its schematic.
+
 4. Loop probes
 ==============
 
