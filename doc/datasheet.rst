@@ -190,12 +190,13 @@ fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd.
 ==================
 
 The table below is the specification table of ``signoff run
-signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit a482ab6.
-Every bench simulated the skimming core from its extracted layout, with the
-bias generator, the CTIA and the trim register from their schematics, so the
-Source column reads "extracted core" for every transistor row. signoff's own
-table calls such a mixed netlist "the schematic", but the netlist of each run
-holds the core as Magic extracted it. The model row compares the model with
+signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit bd34785.
+Every bench simulated the skimming core, the CTIA and the bias generator from
+their extracted layouts, and the benches of the whole column also the trim
+register, from its synthesized netlist of the kit's cells at transistor
+level. signoff's own table calls the rows that hold the register "on the
+schematic", because the register has no layout of its own. The wire from the
+core to the CTIA is still an estimated 50 fF. The model row compares the model with
 the transistor trim on 4 fixed-seed samples at each corner. The logic rows
 come from the synthesized register in Icarus, and the flow rows from the
 routed register. The run ended in SIGNOFF PASS with all four planted faults
@@ -219,85 +220,85 @@ at -20 C.
      - 1
      -
      - ss, mean of 40 samples
-     - extracted core
+     - extracted blocks
    * - Residual at nominal code, matched bolometers, mean and 3 sigma
      - at least -2, at most 2
-     - 1.2589
+     - 1.5997
      - %
      - ss vdd=1.98, 3sigma of 40 samples
-     - extracted core
+     - extracted blocks
    * - Trim DAC LSB, share of the blind current
      - at least 0.9, at most 1.1
      - 1.0005
      - %
      - ff temp=-20
-     - extracted core
+     - extracted blocks
    * - Trim DAC DNL, largest magnitude
      - at most 0.3
-     - 0.0006449
+     - 0.0006413
      - LSB
      - ss temp=-20
-     - extracted core
+     - extracted blocks
    * - Trim DAC monotonic over all 16 codes (1 = yes)
      - at least 1
      - 1
      -
      - tt temp=-20
-     - extracted core
+     - extracted blocks
    * - Active bolometer bias loop phase margin
      - at least 55
-     - 64.05
+     - 64.06
      - deg
      - ff temp=-20
-     - extracted core
+     - extracted blocks
    * - Blind bolometer bias loop phase margin
      - at least 55
      - 74.77
      - deg
      - ff temp=-20
-     - extracted core
+     - extracted blocks
    * - CTIA phase margin, worse of reset and integrate
      - at least 55
-     - 70.08
+     - 68.12
      - deg
      - ff temp=-20
-     - extracted core
+     - extracted blocks
    * - Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp
      - at most 50
-     - 17.5
+     - 17.49
      - us
      - ss
-     - extracted core
+     - extracted blocks and register
    * - Whole column in transient, offset bolometer at its trim code
      - at least -1, at most 1
-     - -0.05748
+     - -0.05466
      - LSB
      - ff
-     - extracted core
+     - extracted blocks and register
    * - Production trim sequence in transient through the trim register
      - at least -1, at most 1
-     - -0.347
+     - -0.3318
      - LSB
      - tt
-     - extracted core
+     - extracted blocks and register
    * - CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us
      - at most 0.5
-     - 0.1261
+     - 0.1357
      - %
      - ss
-     - extracted core
+     - extracted blocks
    * - Supply current including both bolometers
      - at most 120
-     - 31.266
+     - 31.265
      - uA
      - tt
-     - extracted core
+     - extracted blocks and register
    * - Model against transistors, post-trim residual, share of blind current
      - at most 0.2
-     - 0.0232
+     - 0.0096
      - %
-     - ff sample 4
-     - model against extracted core
+     - ss sample 1
+     - model against extracted blocks
    * - Trim register against its reference model, mismatches
      - at most 0
      - 0
@@ -333,44 +334,47 @@ at -20 C.
      - 524.99
      - pA
      - ff
-     - extracted core, stretch, missed
+     - extracted blocks, stretch, missed
    * - Whole column, one-code step against 0.01 i_b t / Cint
      - at least 0.7, at most 1.4
-     - 0.9988
+     - 0.9497
      -
      - ff
-     - extracted core
+     - extracted blocks and register
    * - Production trim sequence, step from the kept code toward vcm
      - at least 0.7, at most 1.4
-     - 0.9989
+     - 0.9552
      -
      - tt
-     - extracted core
+     - extracted blocks and register
    * - Trim DAC LSB under mismatch, every sample
      - at least 0.9, at most 1.1
-     - 1.0152
+     - 0.98073
      - %
-     - tt temp=-20 sample 16
-     - extracted core
+     - ss temp=-20 sample 14
+     - extracted blocks
    * - Trim DAC DNL under mismatch, every sample
      - at most 0.3
-     - 0.2722
+     - 0.2423
      - LSB
-     - ff temp=-20 sample 2
-     - extracted core
+     - ff temp=-20 sample 3
+     - extracted blocks
    * - Trim DAC monotonic under mismatch, every sample (1 = yes)
      - at least 1
      - 1
      -
      - tt temp=-20 sample 1
-     - extracted core
+     - extracted blocks
 
 On the model row the model kept the same code as the transistor search on all
-12 samples, and its largest disagreement, 0.023 % of i_b, lies at 80 C. The
-model bench's parameters on those samples were a mirror ratio of 0.917 to
-0.921, leg weights within 0.12 units of 1, 2, 4 and 8, loop offsets of 0.09
-to 1.99 mV with drifts of 1.8 to 2.7 uV/K, and Cint of 10.01 pF at tt,
-11.25 pF at ss and 8.85 pF at ff.
+12 samples, and its largest disagreement, 0.0096 % of i_b, lies at -20 C. The
+model bench's parameters on those samples were a mirror ratio of 0.921 to
+0.926, leg weights within 0.15 units of 1, 2, 4 and 8, loop offsets of 0.23
+to 1.76 mV with drifts of 1.9 to 2.7 uV/K, and Cint of 10.47 pF at tt,
+11.71 pF at ss and 9.30 pF at ff. Cint is read by AC in the integrating
+phase, so it holds the 450 fF that the CTIA's extraction adds between x and
+vout (design failures record, section 6.7). The one-code step rows divide by
+the kit units alone and read about 0.955 for that reason.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. It integrates from 10 Hz, above the resonance of the bench's
@@ -387,33 +391,33 @@ run on the first sample of each corner in the same CI run.
      - ss, pA
      - ff, pA
    * - mirror and trim legs
-     - 187.6
-     - 92.2
-     - 437.0
+     - 189.2
+     - 93.1
+     - 440.4
    * - active loop
-     - 55.9
+     - 56.0
      - 17.8
-     - 204.0
+     - 204.2
    * - blind loop
-     - 56.3
+     - 56.4
      - 17.9
      - 205.6
    * - CTIA
-     - 2.7
      - 2.8
-     - 2.7
+     - 2.9
+     - 2.8
    * - bias generator
-     - 0.8
-     - 0.6
-     - 1.9
+     - 0.7
+     - 0.5
+     - 2.0
    * - bench sources
      - 0.6
      - 0.6
      - 0.6
    * - total, model bench
-     - 203.7
-     - 95.6
-     - 524.2
+     - 205.3
+     - 96.5
+     - 527.2
    * - total, noise bench
      - 204.1
      - 95.9
@@ -423,29 +427,58 @@ run on the first sample of each corner in the same CI run.
      - 19.1
      - 71.4
 
-The drawn core is signed off in its own configuration, ``signoff run
-signoff/skim_core.toml``, in the same CI run, which ended in SIGNOFF PASS.
-The table below gives its figures.
+Each drawn block is signed off in its own configuration in the same CI run,
+``signoff run signoff/skim_core.toml``, ``signoff/ctia.toml`` and
+``signoff/bias_gen.toml``, and all three ended in SIGNOFF PASS. In each, the
+block is simulated from its extraction and the column's other blocks from
+their schematics, as its source and load. Magic's full rules and the kit's
+KLayout deck found no error in any of them (antenna and density rules are not
+run), netgen matched each to its schematic with the dummies dropped as
+shorted devices, and signoff's LEF check passed on each abstract. The table
+below gives their rows and goals. The bias generator's two rows are the
+project's own. Its loads' currents are held within 10 % of their design
+values (1 uA in each loop's tail, 8 uA in the CTIA's tail and 10 uA in each
+folding source, for 1 uA of ibias), and every current source that its lines
+set keeps at least 0.1 V of drain-source voltage, about four thermal
+voltages.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 44 18 16 22
 
-   * - Check
-     - Figure
-     - Note
-   * - Magic DRC (full rules) and the kit's KLayout deck
-     - no error
-     - antenna and density rules not run
-   * - netgen LVS against cells/skim_core.spice
-     - match
-     - dummies dropped as shorted devices
-   * - Area, skim_core.area_um2
-     - 11,938 um2
-     - goal at most 12,000 um2
-   * - Worse phase margin of the two bias loops, core alone, extracted
+   * - Row or goal
+     - Limit
+     - Worst
+     - Where
+   * - Worse phase margin of the two bias loops, core alone
+     - at least 55 deg
      - 64.05 deg
-     - ff, -20 C; at least 55
+     - ff, -20 C
+   * - Area, skim_core.area_um2
+     - at most 12,000 um2
+     - 11,938 um2
+     -
+   * - CTIA phase margin, worse of reset and integrate, CTIA alone
+     - at least 55 deg
+     - 67.07 deg
+     - ff, -20 C
+   * - Area, ctia.area_um2
+     - at most 6,800 um2
+     - 5,908.5 um2
+     -
+   * - Load currents set by the bias lines, largest departure from design
+     - within 10 %
+     - 7.865 %
+     - ff, a loop's tail
+   * - Smallest drain-source voltage of the current sources that the lines set
+     - at least 100 mV
+     - 130.6 mV
+     - ss, a CTIA mirror sink
+
+Each configuration's planted layout fault was caught by its LVS in the same
+run: a trim leg wired to the wrong drain track in the core
+(leg_one_on_leg_zero) and a Cint unit whose top plate is left off x in the
+CTIA (cint_unit_off_x).
 
 6. Curves
 =========
@@ -692,19 +725,25 @@ the trim legs carry most of it (section 7). Three attempts on the schematic,
 a mirror of twice the gate area, quieter bias OTAs, and both together, reach
 at best 170 pA at tt, 86 pA at ss and 396 pA at ff, and none of them fits the
 core's area goal (design failures record, section 5.4). The mirror's channel
-noise, which none of them moves, stays above the target at tt and ff. No
-other row is open.
+noise, which none of them moves, stays above the target at tt and ff. The
+locked limits now mark the row out of reach with those three attempts. No
+other built row is open.
 
-The CTIA and the bias generator are not drawn yet, and are simulated from
-their schematics with estimated wire loads. The skimming core is 162 um wide,
-so the column does not yet fit the 34 um that a 17 um pitch array read out
-from both ends leaves it. The limits of the drawn CTIA and of the whole drawn
-column are copied into signoff/ctia.limits.toml and
-signoff/felsa_column.limits.toml, and no configuration includes them yet.
+The skimming core is 162 um wide, so the column does not yet fit the 34 um
+that a 17 um pitch array read out from both ends leaves it, although the CTIA
+and the bias generator do. The column is not yet assembled from its drawn
+blocks, so the wire from the core to the CTIA is still an estimated load, and
+the limits of the whole drawn column in signoff/felsa_column.limits.toml are
+included by no configuration yet. The column converter is not built, and the
+limits of its rows, signoff/converter.limits.toml, are not included yet
+either. Each of those rows and blocks stands in the pending list. The CTIA's
+mirror sinks have no dummies, and the bias generator's matched rows are single
+fingers in a row rather than interdigitated.
 
 The flow extracts the routed register at one typical RC corner and times both
 Liberty corners on it. The crossings of the specified ranges were run on the
-schematic, and only the trim DAC under mismatch was run there on the
-extracted core. The noise is an estimate from .noise. The register's logic
+extracted skimming core, CTIA and bias generator for the loops, dac,
+ctia_stability, ctia_linearity and column benches and for the trim DAC under
+mismatch, and not for the other benches (design review record, section 3). The noise is an estimate from .noise. The register's logic
 bench runs the kit's functional cell models with a unit delay, and its
 transistor-level check runs at tt only.

@@ -875,17 +875,37 @@ to 5.06 % (ss, 1.98 V, 3 sigma of 40 samples) against 2.0 %, and the register
 that shifts on the load edge gives 8,454 logic_bench failures. The drawn core's fault
 leg_one_on_leg_zero is still caught by LVS.
 
+Once the CTIA and the bias generator were drawn, a clean-clone CI run at
+bd34785 on an otherwise idle machine took 15.0 minutes (901 s). Every bench
+of the column now simulates the extracted core, CTIA and bias generator. The
+column's specification phase took 9.0 minutes and 62.1 core-minutes (trim
+16.9, model 11.4, dac 10.1, sequence 5.7, column 4.8, residual 3.4,
+ctia_linearity 2.4, ctia_stability 2.1, loops 1.8, supply 1.6, flow 1.5,
+noise 0.4), and its fault phase 3.9 minutes. The drawn blocks' own runs took
+0.6 minutes of specification for the core, 0.2 for the CTIA and 0.1 for the
+bias generator. The dead-CTIA fault is now a patch of the CTIA's layout,
+because a schematic patch no longer reaches the benches, and it gives
+column_step between 2.4e-5 and 2.1e-4 at tt, ss and ff. The half-drawn MSB
+gives dac_dnl from 5.063 to 5.072 LSB, the ninety-unit mirror output gives
+residual_before_trim up to 5.45 % (ss, 1.98 V, 3 sigma of 40 samples), the
+register that shifts on the load edge gives 8,454 logic_bench failures, and
+the two layout faults of the drawn blocks (leg_one_on_leg_zero and
+cint_unit_off_x) are caught by LVS. The residual before trim reads 1.600 %
+against 1.259 % at a482ab6, because the extracted bias generator, which
+comes first in the column, changes every later mismatch draw.
+
 8. Runs not yet made
 ====================
 
-Of the crossings, only the dac bench under mismatch at sf and fs was run on
-the extracted core; the others were run on the schematic. The supply, noise,
-residual, trim, sequence and model benches were not run at the crossings. The
-drawn core's DRC left out the antenna and density rules, which signoff does
-not run on this cell, and its own bench ran without mismatch. The model was
-compared with the transistors on 4 samples at each of tt, ss and ff in CI and
-on 40 samples at ss in make trim, and not at the crossings. The crossings were
-not run again after the column, sequence, trim and dac benches were changed
-for CI time, apart from the column bench at ff_cold_high, sf_cold and fs_cold
-(step ratio 0.9987 to 0.9992, code 11 loaded at each). The three noise
-attempts were run on the schematic only, and none was drawn.
+The crossings of section 3 were run on the extracted blocks for the loops,
+dac, ctia_stability, ctia_linearity and column benches and the DAC under
+mismatch. The supply, noise, residual, trim, sequence and model benches were
+not run at the crossings. The drawn blocks' DRC left out the antenna and
+density rules, which signoff does not run on these cells, and their own
+benches ran without mismatch. The model was compared with the transistors on
+4 samples at each of tt, ss and ff in CI, and on 40 samples at ss in make
+trim only before the CTIA and the bias generator were drawn (commit
+935cee4), and not at the crossings. The three noise attempts were run on the
+schematic only, and none was drawn. The drawn CTIA and bias generator were
+not placed beside each other or beside the core, so their abutment in the
+column is not checked yet.

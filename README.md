@@ -76,58 +76,73 @@ assembled from the drawn blocks.
 
 ## 2. Results
 
-The tables below are spec/table.md of `signoff run signoff/skim_core.toml`
-and `signoff run signoff/felsa.toml`, run by CI on a clean clone on
-2026-12-21 at commit a482ab6. The drawn core's run ended in SIGNOFF PASS:
-Magic and KLayout DRC clean, LVS matched, 11,938 um2 against a goal of
-12,000 um2, and its one row met on the extracted netlist.
+The tables below are spec/table.md of `signoff run` on each configuration
+in signoff/, run by CI on a clean clone on 2026-12-21 at commit bd34785,
+which took 15 minutes on 8 cores. The three drawn blocks' runs each ended in
+SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, the LEF abstract
+true of the layout, the block's own rows met on its extracted netlist with
+the column's other blocks from their schematics, and each planted layout
+fault caught by LVS. The skimming core measures 11,938 um2 against a goal of
+12,000 um2, the CTIA 5,908.5 um2 against 6,800 um2 and the bias generator
+482.75 um2. The bias generator's rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Worse phase margin of the two bias loops, core alone | at least 55 | 64.05 | deg | ff temp=-20 | 64.05 | 80.41 | met |
 
-In the column's run every bench simulated the extracted skimming core, with
-the bias generator, the CTIA and the trim register from their schematics.
-signoff's Status column calls such a mixed netlist "the schematic", but the
-netlist of each run (cells.spice in its folder) holds the core as Magic
-extracted it. The model row compares the error-and-noise model with the
-transistor trim on 4 samples at each corner, the logic rows come from the
-synthesized register in Icarus, and the flow rows from the register routed by
-the stock OpenROAD flow. The run ended in SIGNOFF PASS, with all four
-planted faults caught. Every row is met but the stretch noise row, which
-gates nothing and stands in `signoff/pending` with its figures. The last five rows are
-the project's own: the one-code step that proves the CTIA's gain, and the
-trim DAC under 20 mismatch samples. The datasheet, doc/datasheet.rst, gives
-the pins, the bench conditions, the trim over a 640-column array, the
-register's timing and the main curves.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CTIA phase margin, worse of reset and integrate, CTIA alone | at least 55 | 67.07 | deg | ff temp=-20 | 67.07 | 71.66 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Columns within 1.0 LSB at -20 C and 80 C after a 27 C trim | at least 0.95 | 1 |  | ss, mean of 40 samples | 1 | 1 | met on the schematic |
-| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.2589 | % | ss vdd=1.98, 3sigma of 40 samples | -1.2412 | 1.2589 | met on the schematic |
-| Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0005 | % | ff temp=-20 | 1.0003 | 1.0005 | met on the schematic |
-| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006449 | LSB | ss temp=-20 | 0.0001276 | 0.0006449 | met on the schematic |
-| Trim DAC monotonic over all 16 codes (1 = yes) | at least 1 | 1 |  | tt temp=-20 | 1 | 1 | met on the schematic |
-| Active bolometer bias loop phase margin | at least 55 | 64.05 | deg | ff temp=-20 | 64.05 | 80.42 | met on the schematic |
-| Blind bolometer bias loop phase margin | at least 55 | 74.77 | deg | ff temp=-20 | 74.77 | 81.29 | met on the schematic |
-| CTIA phase margin, worse of reset and integrate | at least 55 | 70.08 | deg | ff temp=-20 | 70.08 | 73.9 | met on the schematic |
-| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 17.5 | us | ss | 11.72 | 17.5 | met on the schematic |
-| Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05748 | LSB | ff | -0.05748 | -0.04759 | met on the schematic |
-| Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.347 | LSB | tt | -0.347 | -0.347 | met on the schematic |
-| CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1261 | % | ss | 0.1261 | 0.1261 | met on the schematic |
-| Supply current including both bolometers | at most 120 | 31.266 | uA | tt | 31.266 | 31.266 | met on the schematic |
-| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0232 | % | ff sample 4 | 0.0063 | 0.0232 | met on the schematic |
+| Load currents set by the bias lines, largest departure from design | at least -10, at most 10 | 7.865 | % | ff | -5.418 | 7.865 | met |
+| Smallest drain-source voltage of the current sources that the lines set | at least 100 | 130.6 | mV | ss | 130.6 | 164.9 | met |
+
+In the column's run every bench simulated the extracted skimming core, CTIA
+and bias generator, and the whole-column benches also the trim register as
+its synthesized netlist of the kit's cells. signoff calls the rows that hold
+the register "on the schematic", because the register has no layout of its
+own. The model row compares the error-and-noise model with the transistor
+trim on 4 samples at each corner, the logic rows come from the synthesized
+register in Icarus, and the flow rows from the register routed by the stock
+OpenROAD flow. The run ended in SIGNOFF PASS, with all four planted faults
+caught. Every row is met but the stretch noise row, which gates nothing and
+stands in `signoff/pending` with its figures. The last five rows are the
+project's own: the one-code step that proves the CTIA's gain, and the trim
+DAC under 20 mismatch samples. The step reads about 0.955, because the
+CTIA's extraction adds 450 fF between x and vout to the Cint units that the
+step is divided by. The datasheet, doc/datasheet.rst, gives the pins, the
+bench conditions, the trim over a 640-column array, the register's timing
+and the main curves.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Columns within 1.0 LSB at -20 C and 80 C after a 27 C trim | at least 0.95 | 1 |  | ss, mean of 40 samples | 1 | 1 | met |
+| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.5997 | % | ss vdd=1.98, 3sigma of 40 samples | -1.463 | 1.5997 | met |
+| Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0005 | % | ff temp=-20 | 1.0003 | 1.0005 | met |
+| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006413 | LSB | ss temp=-20 | 0.0001274 | 0.0006413 | met |
+| Trim DAC monotonic over all 16 codes (1 = yes) | at least 1 | 1 |  | tt temp=-20 | 1 | 1 | met |
+| Active bolometer bias loop phase margin | at least 55 | 64.06 | deg | ff temp=-20 | 64.06 | 80.41 | met |
+| Blind bolometer bias loop phase margin | at least 55 | 74.77 | deg | ff temp=-20 | 74.77 | 81.29 | met |
+| CTIA phase margin, worse of reset and integrate | at least 55 | 68.12 | deg | ff temp=-20 | 68.12 | 72.13 | met |
+| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 17.49 | us | ss | 11.71 | 17.49 | met on the schematic |
+| Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05466 | LSB | ff | -0.05466 | -0.04551 | met on the schematic |
+| Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.3318 | LSB | tt | -0.3318 | -0.3318 | met |
+| CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1357 | % | ss | 0.1357 | 0.1357 | met |
+| Supply current including both bolometers | at most 120 | 31.265 | uA | tt | 31.265 | 31.265 | met on the schematic |
+| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0096 | % | ss sample 1 | 0.0003 | 0.0096 | met |
 | Trim register against its reference model, mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 | 478.31 | ns | tt | 478.31 | 478.31 | met |
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.2569 | ns | tt | 0.2569 | 0.2569 | met |
 | Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.99 | pA | ff | 95.872 | 524.99 | missed on the schematic (stretch) |
-| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9988 |  | ff | 0.9988 | 0.999 | met on the schematic |
-| Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9989 |  | tt | 0.9989 | 0.9989 | met on the schematic |
-| Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 1.0152 | % | tt temp=-20 sample 16 | 0.99065 | 1.0152 | met on the schematic |
-| Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2722 | LSB | ff temp=-20 sample 2 | 0.02502 | 0.2722 | met on the schematic |
-| Trim DAC monotonic under mismatch, every sample (1 = yes) | at least 1 | 1 |  | tt temp=-20 sample 1 | 1 | 1 | met on the schematic |
+| Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.99 | pA | ff | 95.877 | 524.99 | missed (stretch) |
+| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9497 |  | ff | 0.9497 | 0.9599 | met on the schematic |
+| Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9552 |  | tt | 0.9552 | 0.9552 | met |
+| Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 0.98073 | % | ss temp=-20 sample 14 | 0.98073 | 1.0152 | met |
+| Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2423 | LSB | ff temp=-20 sample 3 | 0.05187 | 0.2423 | met |
+| Trim DAC monotonic under mismatch, every sample (1 = yes) | at least 1 | 1 |  | tt temp=-20 sample 1 | 1 | 1 | met |
 
 ## 3. Quick start
 
@@ -162,13 +177,13 @@ bolometer) run with:
 make test
 ```
 
-`make signoff` runs both sign-off configurations whole, as CI does, and
+`make signoff` runs the four sign-off configurations whole, as CI does, and
 `make profile` then prints, from the folders of the last run, the runs and
 core-minutes of each bench and the time of each planted fault. The CI run at
-commit a482ab6 took 24 minutes on 8 cores, 17 of them in the column's
-specification rows and 4 in its faults, while three other ngspice runs shared
-the machine, and one at aba8a5b on an idle machine took 13 minutes. The design review record gives its profile beside that of the
-88-minute run at f2aa94a.
+commit bd34785 took 15 minutes on 8 cores on an otherwise idle machine, 9 of
+them in the column's specification rows (62 core-minutes) and 4 in its
+faults, and the three drawn blocks' own runs took under 2 minutes together.
+The design review record gives its profile beside those of the earlier runs.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make layout` draws the core, the CTIA and the bias generator into
 build/layout, `make lef` writes their LEF abstracts into build/lef and fails
