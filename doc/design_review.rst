@@ -905,7 +905,7 @@ density rules, which signoff does not run on these cells, and their own
 benches ran without mismatch. The model was compared with the transistors on
 4 samples at each of tt, ss and ff in CI, and on 40 samples at ss in make
 trim only before the CTIA and the bias generator were drawn (commit
-935cee4), and not at the crossings. The three noise attempts were run on the
+b2ac262), and not at the crossings. The three noise attempts were run on the
 schematic only, and none was drawn. The drawn CTIA and bias generator were
 not placed beside each other or beside the core, so their abutment in the
 column is not checked yet.
