@@ -147,9 +147,7 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl cells/%.spice
 	  END {if (!seen) {print "lef: $* has no SIZE"; exit 1}}' $@ || { rm -f $@; exit 1; })
 
 extract: layout
-	signoff extract signoff/skim_core.toml skim_core
-	signoff extract signoff/ctia.toml ctia
-	signoff extract signoff/bias_gen.toml bias_gen
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png

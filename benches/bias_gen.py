@@ -6,7 +6,7 @@ import sys
 
 from felsa.ngspice_output import read_printed
 
-# design current of each load, per uA of ibias
+# design current of each load, for the bench's 1 uA of ibias
 CURRENTS = {
     "loop_active_tail_a": 1e-6,
     "loop_blind_tail_a":  1e-6,

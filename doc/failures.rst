@@ -266,6 +266,21 @@ the CTIA by underscores. A test checks that every nodeset names a net of the
 schematics, or a net of a drawn block as its extraction names it, and that
 each amplifier node of the CTIA is named both ways.
 
+3.12 Dead-CTIA fault planted in a schematic that no bench reads
+---------------------------------------------------------------
+
+The planted fault ctia_reset_tied_high tied the first reset driver's input
+to vdd in cells/ctia.spice. Once the CTIA has its layout key, every bench
+simulates its extraction, so that patch would no longer reach the column
+bench and the fault would go uncaught. The fault is now the same slip made in
+layout/ctia.tcl, where the driver's gate pad is strapped to the vdd rail in
+place of its via to the reset line, and its build redraws the layout. On a
+patched copy the column bench read a step ratio of 8.6e-5 at tt, and CI at
+bd34785 read 2.4e-5 to 2.1e-4 at tt, ss and ff. For the same reason the
+ctia_linearity bench no longer reads the tail's saturation margin from @m
+device parameters, which an extraction lacks, and prints the tail's
+drain-source voltage from its net.
+
 4. Drawn skimming core
 ======================
 

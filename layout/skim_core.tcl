@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # skim_core.tcl   Felsa skimming core, drawn from the kit's generators
 # ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] draw.tcl]
 
 # ============================================================================
 # Mirror and trim array
@@ -504,83 +505,20 @@ proc mirror_dac {x0 y0} {
 # placed by the lower-left corner of their bounding box, and the offsets below
 # follow the kit generator's layout of each device.
 
+# The loops draw with the shared procedures, whose origin each proc sets.
 namespace eval loops {
-    variable ox 0.0
-    variable oy 0.0
+    namespace path ::draw
 }
 
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-proc loops::at {x y} {
-    variable ox
-    variable oy
-    return [list [format %.3fum [expr {$ox + $x}]] [format %.3fum [expr {$oy + $y}]]]
-}
-
-proc loops::fill {layer x1 y1 x2 y2} {
-    magic::box {*}[at $x1 $y1] {*}[at $x2 $y2]
-    magic::paint $layer
-}
-
+# label alone, over metal drawn already
 proc loops::text {name layer x1 y1 x2 y2} {
     magic::box {*}[at $x1 $y1] {*}[at $x2 $y2]
     magic::label $name c $layer
 }
 
-# Via between met1 and met2, widened along dir (v or h) on met1.
-proc loops::via1 {x y {dir v}} {
-    if {$dir eq "v"} {
-        fill metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        fill metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    } else {
-        fill metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        fill metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    fill via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc loops::via2 {x y} {
-    fill metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    fill metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    fill via2   [expr {$x - 0.14}]  [expr {$y - 0.14}]  [expr {$x + 0.14}]  [expr {$y + 0.14}]
-}
-
-proc loops::via3 {x y} {
-    fill metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    fill metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    fill via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Tap ring of 0.17 um on li, outer edges given. The contacts stop short of
-# the corners, as in the kit generator's own guard rings.
-proc loops::ring {diff cont x1 y1 x2 y2} {
-    set w 0.17
-    set c 0.48
-    foreach layer [list $diff locali] {
-        fill $layer $x1 $y1 $x2 [expr {$y1 + $w}]
-        fill $layer $x1 [expr {$y2 - $w}] $x2 $y2
-        fill $layer $x1 $y1 [expr {$x1 + $w}] $y2
-        fill $layer [expr {$x2 - $w}] $y1 $x2 $y2
-    }
-    fill $cont [expr {$x1 + $c}] $y1 [expr {$x2 - $c}] [expr {$y1 + $w}]
-    fill $cont [expr {$x1 + $c}] [expr {$y2 - $w}] [expr {$x2 - $c}] $y2
-    fill $cont $x1 [expr {$y1 + $c}] [expr {$x1 + $w}] [expr {$y2 - $c}]
-    fill $cont [expr {$x2 - $w}] [expr {$y1 + $c}] $x2 [expr {$y2 - $c}]
-}
-
-# Gencell with its bounding box's lower-left corner at x y. A rotated device
-# is turned clockwise, so its local (u, v) lands at (x + v, y + width - u).
+# every loop device without its own guard ring
 proc loops::device {name type x y params {turn 0}} {
-    magic::box {*}[at $x $y] {*}[at $x $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params guard 0
-    if {$turn} {
-        magic::select clear
-        magic::select cell $name
-        magic::rotate 90
-    }
-    magic::select clear
+    draw::device $name $type $x $y [concat $params {guard 0}] $turn
 }
 
 # ----------------------------------------------------------------------------
@@ -591,8 +529,7 @@ proc loops::device {name type x y params {turn 0}} {
 
 proc bias_loop {x0 y0 prefix {vdd vdd} {vss vss} {vbias vbias} {sense sense}
                 {bol bol} {drain drain} {ota_bias ota_bias}} {
-    set loops::ox $x0
-    set loops::oy $y0
+    draw::origin $x0 $y0
     loops::draw_loop $prefix $vdd $vss $vbias $sense $bol $drain $ota_bias
 }
 
@@ -726,8 +663,7 @@ proc loops::draw_loop {prefix vdd vss vbias sense bol drain ota_bias} {
 # reaches each spine and the vdd plate from outside the block.
 
 proc compensation {x0 y0 prefix} {
-    set loops::ox $x0
-    set loops::oy $y0
+    draw::origin $x0 $y0
     loops::draw_caps $prefix
 }
 
@@ -757,9 +693,9 @@ proc loops::draw_caps {prefix} {
 # ============================================================================
 # Core
 # ============================================================================
-# The joining wires use the loops' drawing helpers at the core's origin.
+# The joining wires use the shared drawing procedures at the core's origin.
 namespace eval core {
-    namespace path ::loops
+    namespace path {::loops ::draw}
     variable loop_x   107.0  ;# loops right of the array, 1.96 um channel
     variable loop_h   35.98
     variable loop_gap 1.44   ;# pass-device wells of the two loops 1.27 um apart at least
@@ -805,8 +741,7 @@ proc core::draw {} {
     compensation 0     0 xactive
     compensation 64.66 0 xblind
 
-    set loops::ox 0.0
-    set loops::oy 0.0
+    draw::origin 0.0 0.0
 
     # One vdd plate under all eight capacitors
     fill metal3 64.41 2.4 64.91 63.7
@@ -878,14 +813,5 @@ proc core::draw {} {
 
 load skim_core
 skim_core
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "skim_core: [drc list count total] Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    puts "skim_core: [llength $boxes] x $why, first at [lindex $boxes 0]"
-}
-writeall force
-gds write skim_core.gds
+draw::finish skim_core
 quit -noprompt

@@ -65,8 +65,8 @@ cascodes, switches and inverters beside it, both bias loops to its right
 (interdigitated input pairs and loads, each pass device in its own well), and
 the eight compensation capacitors over the array. The CTIA is one column of
 eight Cint units, 34 um wide, with the folded-cascode OTA, the reset switch
-and its drivers under them, every matched group interdigitated between
-dummies. The bias generator holds its reference and copies in matched rows of
+and its drivers under them, every matched group interdigitated, and all but
+the mirror sinks between dummies. The bias generator holds its reference and copies in matched rows of
 equal units between dummies. Every bench simulates the extracted netlists of
 all three, and each drawn block has a LEF abstract written from its layout.
 The trim register is placed and routed by the flow, and the column is not yet
@@ -192,8 +192,8 @@ if the CTIA or the bias generator is wider than the 34 um column,
 the trim register into build/flow, `make register-check` runs the
 transistor-level register check at tt, and `make crossings` runs the shortest
 bench of each block once at every crossing of the specified ranges and the
-trim DAC under mismatch at the skewed sections, failures included (about
-35 minutes on 4 cores).
+trim DAC under mismatch at the skewed sections, failures included (15
+minutes on 4 jobs at commit f6fa73e).
 
 ## 4. Documents
 
