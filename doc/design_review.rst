@@ -892,7 +892,11 @@ register that shifts on the load edge gives 8,454 logic_bench failures, and
 the two layout faults of the drawn blocks (leg_one_on_leg_zero and
 cint_unit_off_x) are caught by LVS. The residual before trim reads 1.600 %
 against 1.259 % at a482ab6, because the extracted bias generator, which
-comes first in the column, changes every later mismatch draw.
+comes first in the column, changes every later mismatch draw. A last
+clean-clone CI run at aa6c8f4, after the core's loops were drawn with the
+shared drawing procedures (the same GDS geometry and extracted netlist) and
+the bias generator's post script gained its tests, took 13.8 minutes (827 s),
+and its four specification tables equal those of bd34785 line for line.
 
 8. Runs not yet made
 ====================

@@ -183,7 +183,9 @@ core-minutes of each bench and the time of each planted fault. The CI run at
 commit bd34785 took 15 minutes on 8 cores on an otherwise idle machine, 9 of
 them in the column's specification rows (62 core-minutes) and 4 in its
 faults, and the three drawn blocks' own runs took under 2 minutes together.
-The design review record gives its profile beside those of the earlier runs.
+A last run at aa6c8f4 took 14 minutes and gave the same tables line for
+line. The design review record gives the profile beside those of the earlier
+runs.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make layout` draws the core, the CTIA and the bias generator into
 build/layout, `make lef` writes their LEF abstracts into build/lef and fails
