@@ -20,8 +20,9 @@ SHELL := /bin/bash
 
 netlist: build/trim_register.spice build/trim_register.v
 
+# gate-level netlist for the logic bench
 # abc writes its scratch files under TMPDIR
-build/trim_register.json build/trim_register.v &: rtl/trim_register.sv
+build/trim_register.v: rtl/trim_register.sv
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/yosys.log -p "\
 	  read_slang $<; \
@@ -32,11 +33,25 @@ build/trim_register.json build/trim_register.v &: rtl/trim_register.sv
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  opt_clean -purge; \
 	  check -assert; \
-	  write_json build/trim_register.json; \
 	  write_verilog -noattr build/trim_register.v"
 
-build/trim_register.spice: build/trim_register.json felsa/netlist.py
-	python3 -m felsa.netlist $< --top trim_register --library $(CELL_NETS) --output $@
+# The column's register is the routed one, with the flow's clock tree, hold
+# buffers and resized cells. The flow leaves its tap and fill cells, which
+# hold no devices, out of 6_final.v. The ports keep the RTL's order.
+FLOW_FINAL     := build/flow/results/sky130hd/trim_register/base/6_final
+REGISTER_PORTS := trim_clk trim_sdi trim_load trim_rst_n code trim_sdo
+
+build/trim_register_routed.json: $(FLOW_FINAL).v
+	TMPDIR=/tmp yosys -q -l build/yosys_routed.log -p "\
+	  read_liberty -lib $(LIBERTY); \
+	  read_verilog $<; \
+	  hierarchy -top trim_register; \
+	  check -assert; \
+	  write_json $@"
+
+build/trim_register.spice: build/trim_register_routed.json felsa/netlist.py
+	python3 -m felsa.netlist $< --top trim_register --ports $(REGISTER_PORTS) \
+	  --library $(CELL_NETS) --output $@
 
 test:
 	python3 -m pytest -q tests
@@ -70,6 +85,7 @@ signoff: netlist layout lef
 	signoff run signoff/skim_core.toml
 	signoff run signoff/ctia.toml
 	signoff run signoff/bias_gen.toml
+	signoff run signoff/felsa_column.toml
 	signoff run $(CONFIG)
 
 # runs and core-minutes by bench and fault, from the last signoff runs
@@ -112,8 +128,9 @@ crossings: netlist layout
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN      := skim_core ctia bias_gen
-NARROW     := ctia bias_gen  # drawn within the 34 um column
+STACKED    := skim_core ctia bias_gen
+DRAWN      := $(STACKED) felsa_column
+NARROW     := $(DRAWN)  # every drawn block fits the 34 um column
 
 .PHONY: layout lef extract layout-plot
 
@@ -128,6 +145,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: no GDS for $*"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# The column stacks the drawn blocks on the routed register, so the flow runs
+# first wherever its GDS is missing or stale.
+build/layout/felsa_column.gds: $(STACKED:%=build/layout/%.gds) $(FLOW_FINAL).gds
 
 # LEF abstracts, read back from each block's GDS
 lef: $(DRAWN:%=build/lef/%.lef)
@@ -150,13 +171,16 @@ extract: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 layout-plot: layout
-	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout.png \
+	  --turn --size 1800
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/skim_core.gds skim_core doc/plots/layout_devices.png \
-	  --hide capm met3 via3 met4 via4 met5
+	  --turn --size 1800 --hide capm met3 via3 met4 via4 met5
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/ctia.gds ctia doc/plots/layout_ctia.png
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/ctia.gds ctia doc/plots/layout_ctia_devices.png \
 	  --hide capm met3 via3 met4 via4 met5
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/bias_gen.gds bias_gen doc/plots/layout_bias_gen.png
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/felsa_column.gds felsa_column doc/plots/layout_column.png \
+	  --turn --size 1800
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -165,6 +189,8 @@ layout-plot: layout
 .PHONY: flow
 
 # the trim register through the stock ORFS flow, slow and fast corners
-flow:
+build/flow/timing.rpt $(FLOW_FINAL).v $(FLOW_FINAL).gds &: rtl/trim_register.sv $(wildcard flow/*)
 	bash flow/run.sh build/flow
+
+flow: build/flow/timing.rpt
 	grep -h "^slack" build/flow/timing.rpt

@@ -111,9 +111,10 @@ end
 delete all
 resume
 
-* every capacitor's value at this corner, for Cint
+* every capacitor's value at this corner, and its nodes, for Cint
 set altshow
 show c : capacitance > capacitors.txt
+listing e > listing.txt
 wrdata column.txt v(vout) v(vdd) v(bol_act) v(bol_blind) i(v.xbol.vblind) v(xcolumn.code3) v(xcolumn.code2) v(xcolumn.code1) v(xcolumn.code0)
 .endc
 .end

@@ -11,9 +11,6 @@ Xcore   vdd vss vbias bol_act bol_act bol_blind bol_blind x_core code3 code2 cod
 +       skim_core
 Xctia   vdd vss x_ctia x_ctia vcm ctia_reset vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia
 
-* wire load estimate
-Cwire_x x_core vss 50f
-
 .ends
 
 * ---------------------------------------------------------------------------

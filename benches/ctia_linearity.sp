@@ -19,7 +19,6 @@ Xbias   vdd 0 ibias ota_bias ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode b
 Xcore   vdd 0 vbias bol_act bol_act bol_blind bol_blind x_core code3 code2 code1 code0 ota_bias
 +       skim_core
 Xctia   vdd 0 x x vcm ctia_reset vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia
-Cwire_x x_core 0 50f
 Vcore   x_core x 0
 
 * reset until 70 us, then integrate up, reset, integrate down, reset, 5 us each reset

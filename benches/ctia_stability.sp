@@ -15,7 +15,6 @@ Xbias   vdd 0 ibias ota_bias ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode b
 Xcore   vdd 0 vbias bol_act bol_act bol_blind bol_blind x code3 code2 code1 code0 ota_bias
 +       skim_core
 Xctia   vdd 0 x sense vcm reset vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia
-Cwire_x x   0 50f
 
 * loads and reset drive
 Cload   vout   0     1p

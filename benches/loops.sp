@@ -20,7 +20,6 @@ Xbias   vdd 0 ibias ota_bias ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode b
 Xcore   vdd 0 vbias bol_act sense_act bol_blind sense_blind x code3 code2 code1 code0 ota_bias
 +       skim_core
 Xctia   vdd 0 x x vcm ctia_reset vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia
-Cwire_x x 0 50f
 
 * probes, series source from the bolometer node and shunt current at the input
 Vprobe_act   sense_act   bol_act   dc 0 ac 0

@@ -10,7 +10,7 @@ import numpy as np
 from felsa.deck import BenchError, compose, signoff_environment, startup
 from felsa.search import Search, residual_lsb
 from felsa.libngspice import Simulator
-from felsa.ngspice_output import kit_capacitors, read_shown
+from felsa.ngspice_output import kit_capacitors, read_listing, read_shown
 from felsa.step import neighbour, step_ratio
 from felsa.transient import slope
 
@@ -218,13 +218,17 @@ def main():
     tester.check_code(SLOTS - 1)
     if tester.search.kept is None or tester.codes[KEPT] != tester.search.kept:
         raise BenchError("the search ended without a kept code")
-    # an extracted CTIA renames its capacitors, so they are found in a
-    # listing, with altshow set, which prints each name whole
-    listing = environment["folder"] / "capacitors.txt"
+    # an extraction renames the capacitors, so Cint's units are found by
+    # their nets in the expanded listing, with altshow set, which prints
+    # each name whole
+    shown = environment["folder"] / "capacitors.txt"
+    listing = environment["folder"] / "listing.txt"
     simulator.command("set altshow")
-    simulator.command("show c : capacitance > %s" % listing)
+    simulator.command("show c : capacitance > %s" % shown)
+    simulator.command("listing e > %s" % listing)
     try:
-        cint, units = kit_capacitors(read_shown(listing, "capacitance"), "xcolumn.xctia")
+        cint, units = kit_capacitors(read_shown(shown, "capacitance"), read_listing(listing),
+                                     ("xcolumn.x", "vout"))
     except ValueError as error:
         raise BenchError("no Cint: %s" % error) from error
     if not 5e-12 < cint < 20e-12:

@@ -14,9 +14,6 @@ Xcore     vdd vss vbias bol_act bol_act bol_blind bol_blind x code3 code2 code1 
 +         skim_core
 Xctia     vdd vss x x vcm ctia_reset vout ctia_nbias ctia_pbias ctia_pcascode ctia_ncascode ctia
 
-* wire load estimates
-Cwire_x   x    vss 50f  $ core to CTIA, about 200 um of met2
-
 * register last, so that the analog blocks keep their mismatch draws
 Xregister vdd vss trim_clk trim_sdi trim_load trim_rst_n code3 code2 code1 code0 trim_sdo
 +         trim_register

@@ -13,7 +13,9 @@ Felsa reads one column of an uncooled microbolometer array on SKY130 with
 1.8 V devices, for cameras without a thermoelectric cooler. Each bolometer is
 held at 0.5 V below vdd by its own bias loop, a five-transistor OTA driving a
 pfet_01v8_lvt pass device, so the active current i_a and the blind current
-i_b are set by the reference and the resistances and not by a threshold. A
+i_b are set by the reference and the resistances and not by a threshold.
+Each OTA has a slew boost that is idle within about 40 mV of balance, so that
+a loop settles within the 5 us reset after a shorted pixel in the row before. A
 low-voltage cascode NMOS mirror sinks 0.92 i_b from the CTIA input x, and a
 4-bit binary trim DAC on the same mirror gate lines sinks a further
 0.01 code i_b. The CTIA integrates the residual
@@ -32,10 +34,12 @@ bit leaves on trim_sdo from a stage that changes on the falling edge, so that
 neighbours. The register resets to code 8.
 
 The skimming core (both bias loops, the blind mirror and the trim DAC), the
-CTIA and the bias generator are drawn in Magic, and every figure of a row
-that involves them comes from their extracted netlists. The trim register is
-simulated from its synthesized netlist of the kit's cells, and the wire from
-the core to the CTIA from an estimated load, until the column is assembled.
+CTIA and the bias generator are drawn in Magic within a 34 um column, and
+every figure of a row that involves them comes from their extracted
+netlists. The trim register is routed by the flow and simulated from its
+routed netlist of the kit's cells at transistor level. The whole column is
+stacked from the drawn blocks and the routed register, and the column bench
+also runs on its extraction.
 An error-and-noise model, whose parameters come from block benches on the same
 netlist and mismatch draw, predicts the trimmed fixed pattern of a whole
 640-column array.
@@ -71,8 +75,9 @@ The blocks are listed below with their sources.
      - Content
    * - bias loop (two)
      - cells/bias_loop.spice, cells/bias_ota.spice
-     - five-transistor OTA with pfet_01v8_lvt loads and 7.3 pF of
-       compensation, pfet_01v8_lvt pass device of W/L 1,000
+     - five-transistor OTA with pfet_01v8_lvt loads, 7.3 pF of
+       compensation and an up-slew boost, pfet_01v8_lvt pass device of W/L
+       1,000
    * - blind mirror
      - cells/blind_mirror.spice
      - low-voltage cascode, 100-unit input, 92-unit main output, unit
@@ -628,10 +633,13 @@ of codes.
 Three blocks are drawn, each by one Magic script from the kit's device
 generators with fixed coordinates and no router, and each is checked by
 Magic's full rules, the kit's KLayout deck and netgen LVS, extracted with
-capacitance only and simulated from that extraction in every bench. Each has
-a LEF abstract written from its GDS by ``make lef``. The table below gives
-their outlines, read from those LEF abstracts, and their areas as signoff
-measured them.
+capacitance only and simulated from that extraction in every bench. A fourth
+script, layout/felsa_column.tcl, stacks them with the trim register routed by
+the flow into the whole column, which is checked and extracted in the same
+way, register included. Each has a LEF abstract written from its GDS by
+``make lef``, which also fails if one is wider than 34 um. The table below
+gives their outlines, read from those LEF abstracts, and their areas as
+signoff measured them.
 
 .. list-table::
    :header-rows: 1
@@ -643,9 +651,9 @@ measured them.
      - Area (um2)
      - Goal
    * - skimming core, skim_core
-     - 162.37
-     - 73.53
-     - 11,938
+     - 34.00
+     - 350.00
+     - 11,900
      - at most 12,000 um2
    * - CTIA, ctia
      - 34.00
@@ -657,18 +665,68 @@ measured them.
      - 14.84
      - 482.75
      - none
+   * - column, felsa_column
+     - 34.00
+     - 576.60
+     - 19,604
+     - at most 19,605 um2
 
-The skimming core is drawn by layout/skim_core.tcl. The 207 mirror and trim
-units (W = 2 um, L = 7 um) form one common-centroid array of 23 rows of 9
-units with a ring of dummies, cut by four p-tap columns, so that every net's
-centroid lies on the array's centre and the 1-unit leg sits at the centre
-itself. The cascodes, the steering switches and the complement inverters lie
-beside the array. Both bias loops lie to its right, each with its input pair
-and its loads interdigitated between dummies and its pass device in its own
-n-well tied to the bolometer node. The eight 30 um by 30 um compensation
-capacitors lie over the array and are reached on met5. Every port and the six
-internal nets that the loops bench probes are labelled in the top cell. The
-core is still 162 um wide, so it does not yet fit the 34 um column.
+The column's blocks are placed from the bottom up as the table below gives
+them, each by its own origin, in the column's coordinates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - Origin x, y (um)
+     - Width (um)
+     - Height (um)
+   * - trim register, routed
+     - 0, 0
+     - 34.00
+     - 24.48
+   * - bias generator
+     - 0, 27.88
+     - 32.53
+     - 14.84
+   * - CTIA
+     - 0, 46.92
+     - 34.00
+     - 173.78
+   * - skimming core
+     - 0, 226.00
+     - 34.00
+     - 350.00
+
+The gaps between the blocks carry the joins. x leaves the CTIA's top edge on
+met3 and enters the core's bottom edge on one 5.3 um met3 wire. The four CTIA
+bias lines jog on met3 below the CTIA, kept 1.34 um from its capacitors. The
+four code lines and ota_bias cross the bias generator and the CTIA in the
+margins that Cint leaves, on met4 (code1 partly on met3), outside x's top
+plates. vss and vdd run up the column's edges on met2 to the CTIA's buses and
+across the gap above it to the core. vss, vdd, ctia_reset and vcm are
+full-width met1 lines in that gap, and the register's control pins sit at
+the column's side edges with trim_sdo level with trim_sdi, so that these
+lines and the serial chain join where columns abut. bol_act, bol_blind and
+vbias leave at the top edge, toward the array, and vout at the CTIA's top
+edge. Every port of felsa_column is labelled in the top cell.
+
+The skimming core is drawn by layout/skim_core.tcl. Its 207 mirror and trim
+units (W = 2 um, L = 7 um) and two spare units held on mirror_in form one
+common-centroid array of 11 columns by 19 rows at a 2.55 um column pitch,
+between a dummy column at each side and a dummy at each end of every column,
+cut by p-tap rows. Every slot and its point image carry the same net, so
+that every net's centroid lies on the array's centre and the 1-unit leg sits
+at the centre itself. The 2/1 cascodes form a second array in the same
+columns below it, with the same symmetry, and the steering switches and the
+complement inverters lie along the bottom edge over the code pins. The blind
+loop and then the active loop lie above the array, each with its input pair
+and its loads interdigitated between dummies, its slew boost beside the
+pair and its pass device in its own n-well tied to the bolometer node. The
+eight 30 um by 30 um compensation capacitors form one column over the arrays
+and the blind loop, on one vdd plate. Every port and the internal nets that
+the benches probe are labelled in the top cell.
 
 The CTIA is drawn by layout/ctia.tcl within the 34 um column. Cint is one
 column of eight units of 30 um by 20.58 um at a pitch of 21.5 um, their met3
@@ -695,9 +753,21 @@ its own n-well. The two cascode replicas lie beside them. The units are not
 interdigitated, because each is a single finger. The five output lines leave
 at the top edge on met2 and ibias at the bottom edge.
 
+The trim register is placed and routed by the stock OpenROAD flow
+(flow/run.sh) in a die of 34 um by 24.48 um, seven rows of 66 sites at 80 %
+density, with one met4 strap of each supply and its pins placed for the
+column: the code lines on the top edge and the controls and the serial chain
+on the side edges. Four kit cells whose GDS fails Magic's full rules
+(licon.8a) are kept out of it. The column's netlist takes the register from
+the flow's final netlist, so that LVS and every whole-column bench see the
+routed cells, clock buffers included.
+
 The pictures are drawn by ``make layout-plot`` (tools/layout_plot.py) from
-the GDS that ``make layout`` builds. The core is shown first with every layer
-and then without the capacitors and the metals above met2:
+the GDS that ``make layout`` builds. The column and the core are turned a
+quarter, bottom edge to the left. The column comes first, then the core with
+every layer and without the capacitors and the metals above met2:
+
+.. image:: plots/layout_column.png
 
 .. image:: plots/layout.png
 
@@ -712,10 +782,6 @@ met2, and the bias generator:
 
 .. image:: plots/layout_bias_gen.png
 
-The trim register is placed and routed by the stock OpenROAD flow
-(flow/run.sh) in a 60 um by 60 um block. The column is not yet assembled from
-the drawn blocks.
-
 11. Open items
 ==============
 
@@ -729,16 +795,15 @@ noise, which none of them moves, stays above the target at tt and ff. The
 locked limits now mark the row out of reach with those three attempts. No
 other built row is open.
 
-The skimming core is 162 um wide, so the column does not yet fit the 34 um
-that a 17 um pitch array read out from both ends leaves it, although the CTIA
-and the bias generator do. The column is not yet assembled from its drawn
-blocks, so the wire from the core to the CTIA is still an estimated load, and
-the limits of the whole drawn column in signoff/felsa_column.limits.toml are
-included by no configuration yet. The column converter is not built, and the
-limits of its rows, signoff/converter.limits.toml, are not included yet
-either. Each of those rows and blocks stands in the pending list. The CTIA's
-mirror sinks have no dummies, and the bias generator's matched rows are single
-fingers in a row rather than interdigitated.
+The column converter is not built, and the limits of its rows,
+signoff/converter.limits.toml, are included by no configuration yet. Each of
+those rows and blocks stands in the pending list. The CTIA's mirror sinks
+have no dummies, and the bias generator's matched rows are single fingers in
+a row rather than interdigitated. The column's supply lines are met2 lines
+0.3 um wide, and columns abutted side by side have not been checked by DRC.
+The trim DAC's DNL under mismatch at -20 C is met on the present draw of 20
+samples, but about one such set in eight holds a sample beyond 0.3 LSB
+(design failures record, section 1.6).
 
 The flow extracts the routed register at one typical RC corner and times both
 Liberty corners on it. The crossings of the specified ranges were run on the

@@ -76,6 +76,96 @@ mismatch samples at sf, 1.62 V and -20 C, on the schematic, both run on
 The last row is the same command on the extracted core at commit cb0115f,
 where every drawn finger is a device of its own.
 
+1.4 Bias loops slow after a shorted row
+---------------------------------------
+
+The recovery bench switches both column lines from a good row to an open row
+(1 GOhm), back to a good row, to a shorted row (1 kOhm) and back again, and
+reads each bolometer's bias 5 us after each return against its settled value.
+On the schematic with the five-transistor OTAs the open row was regulated
+(0.5 nA) and cost at most 2.1 mV at ff, but after the shorted row the error
+was 2.7 mV at ss, 18.6 mV at tt and 65.9 mV at ff. In the shorted row the
+pass device carries about 170 uA, x and the mirror input rise to the rail,
+and the OTA drives the pass-device gate down to about vdd - 1.2 V, 0.3 to
+0.65 V below its working point. The tail alone slews it back at 1 uA over
+7.3 pF, 0.14 V/us, and the line then settles with the loop's 150 to 250 kHz.
+
+Each OTA first got an up-slew boost: a second input pair whose load takes
+three quarters of its 2 uA tail, so it is idle within about 40 mV of balance,
+and which then switches a current-limited pfet into the output. The limit on
+the boost current was found by four runs of the recovery bench on the
+schematic, worst error after the shorted row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boost current
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - unlimited (W = 4 um, L = 0.5 um)
+     - -189.4
+     - -306.1
+     - 3.86
+   * - 4 uA
+     - 0.04
+     - -33.7
+     - 0.06
+   * - 2 uA
+     - -0.06
+     - 1.36
+     - -0.21
+   * - 1 uA
+     - -0.10
+     - 0.66
+     - 0.34
+
+A strong boost overshoots on the active line, whose 3 pF is charged back by
+the bolometer alone once the pass device is off (0.58 uA at -20 C, about
+0.2 V/us), so the gate runs past its working point before the bias returns.
+With the 1 uA up-boost drawn, the extracted core still missed the row at ff
+by a little, 2.61 mV on the blind loop 5 us after the open row, where the
+gate must fall 0.4 V at the tail's slew rate.
+
+The boost was made two-sided. The other side of the boost pair has the same
+load and steers the same 1 uA limiter through an nfet mirror out of the
+output, through a pfet that stops it about a threshold above vss so that a
+shorted row does not park the gate lower than before. Its first cut, with
+the pfet current sources at L = 1 um, gave -9.1 mV at ss after the open
+row. At L = 2 um (W/L 2/2, 3/2 and 2/2) the schematic gives at most 0.73 mV
+at tt, ss and ff. Idle, the boost leaves the loop gain and the noise alone
+(phase margins within 0.05 degrees, in_rms_pa 204.15, 95.90 and 524.73 pA at
+tt, ss and ff against 204.1, 95.9 and 525.0 before, signoff sim on the
+schematic), and it adds 3 uA to each OTA's supply current.
+
+1.5 Recovery read at coarse steps
+---------------------------------
+
+The recovery bench first let ngspice take steps of up to 0.5 us. On the
+extracted core the active loop then read -6.2 mV at ss after the open row,
+and -0.96 mV with an estimated 50 fF more on x, a change that cannot move a
+settled loop by 5 mV. The loop's closed-loop time constant is about 0.9 us,
+so 0.5 us steps were too coarse. With steps of at most 0.1, 0.05 and 0.02 us
+the same case reads 0.86, 0.60 and 0.42 mV. The bench now takes steps of at
+most 20 ns over its 160 us, about 20 s a corner.
+
+1.6 Trim DAC mismatch draw after the redraw
+-------------------------------------------
+
+The mismatch draw of a sample follows the order of the devices in the
+extracted netlist, so every redraw of the core draws the 20 samples of the
+trim DAC rows afresh. With the first redraw at 34 um, sample 13 read a DNL of
+0.3273 LSB at ff, 0.3266 at ss and 0.3269 at tt (-20 C), over the 0.3 LSB
+bound, against 0.2423 at worst before. The final redraw reads 0.2487 at tt.
+Nothing in the circuit changed between these draws. In the first draw at tt
+the legs of 1, 2, 4 and 8 units spread by 0.029, 0.046, 0.063 and 0.072
+units (sigma) at -20 C, so the step from code 7 to 8, which sets the 8-unit
+leg against the other 7 units, has a sigma of about 0.11 LSB. A sample lies
+beyond 0.3 LSB there with a probability of about 0.6 %, so a set of 20
+samples holds one with a probability of about 12 %. Halving that would take units of twice the gate area, about 2,900 um2
+more than the core's area goal allows, or a segmented DAC, which the
+specification's binary weighting rules out.
+
 2. CTIA and bias generator
 ==========================
 

@@ -80,10 +80,22 @@ def bit_names(module):
     return names
 
 
-def port_nodes(module, names):
-    """Port nodes in declaration order, buses left index first."""
+def port_nodes(module, names, order=None):
+    """Port nodes in declaration order, or in the order of the names given,
+    buses left index first."""
+    ports = module.get("ports", {})
+    if order is not None:
+        unknown = [name for name in order if name not in ports]
+        if unknown:
+            raise ValueError("the module has no port %s" % ", ".join(unknown))
+        if len(set(order)) != len(order):
+            raise ValueError("a port is named twice in the order")
+        missing = [name for name in ports if name not in order]
+        if missing:
+            raise ValueError("the order leaves out port %s" % ", ".join(missing))
+        ports = {name: ports[name] for name in order}
     nodes = []
-    for port in module.get("ports", {}).values():
+    for port in ports.values():
         if port.get("direction") not in ("input", "output"):
             raise ValueError("port direction %s is not supported" % port.get("direction"))
         for bit in reversed(port["bits"]):
@@ -95,15 +107,26 @@ def port_nodes(module, names):
     return nodes
 
 
-def spice_netlist(design, top, library, source):
+def is_output(modules, kind, pin):
+    """True where the cell's own module in the design declares pin an output."""
+    port = modules.get(kind, {}).get("ports", {}).get(pin, {})
+    return port.get("direction") == "output"
+
+
+def spice_netlist(design, top, library, source, order=None):
     modules = design["modules"]
     if top not in modules:
         raise ValueError("the design has no module %s (only %s)" % (top, ", ".join(modules) or "none"))
     module = modules[top]
     names = bit_names(module)
-    ports = port_nodes(module, names)
+    ports = port_nodes(module, names, order)
     if set(SUPPLIES.values()) & {node.lower() for node in ports + list(names.values())}:
         raise ValueError("a net of %s is named like a supply" % top)
+
+    # A placed design can leave an output open, such as the clock tree's
+    # load cells. Each open output gets a node of its own.
+    taken = {name.lower() for name in names.values()}
+    opened = 0
 
     # instances
     instances, used = [], []
@@ -122,6 +145,12 @@ def spice_netlist(design, top, library, source):
                 nodes.append(SUPPLIES[pin])
                 continue
             bits = connections.get(pin)
+            if bits is None and is_output(modules, kind, pin):
+                opened += 1
+                while "open%d" % opened in taken:
+                    opened += 1
+                nodes.append("open%d" % opened)
+                continue
             if not bits or len(bits) != 1:
                 raise ValueError("pin %s of cell %s is not connected to one bit" % (pin, name))
             if isinstance(bits[0], str):
@@ -147,11 +176,12 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--library", required=True, help="the kit's cell netlist")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--ports", nargs="+", metavar="PORT", help="the module's ports in the subcircuit's order")
     options = parser.parse_args(argv)
     try:
         with open(options.library) as handle:
             library = read_library(handle.read())
-        text = spice_netlist(read_design(options.design), options.top, library, options.design)
+        text = spice_netlist(read_design(options.design), options.top, library, options.design, options.ports)
     except (OSError, ValueError) as error:
         sys.exit("netlist: %s" % error)
     with open(options.output, "w") as handle:

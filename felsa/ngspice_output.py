@@ -110,12 +110,44 @@ def read_shown(path, parameter):
     return values
 
 
-def kit_capacitors(capacitances, block):
-    """Sum of the kit capacitors (each a subcircuit holding c1) directly
-    inside block, such as xcolumn.xctia, from a `show c : capacitance`
-    listing; wire capacitors of an extracted block are left out."""
-    pattern = re.compile(r"^c\.%s\.[^.]+\.c1$" % re.escape(block))
-    units = [value for name, value in capacitances.items() if pattern.match(name)]
+def read_listing(path):
+    """Nodes and value text of every capacitor inside a subcircuit, by
+    name, from an expanded listing (`listing e`), whose lines read
+    "N : name node node value" as the simulator expanded them."""
+    try:
+        with open(path) as handle:
+            lines = [line.split(" : ", 1) for line in handle if " : " in line]
+    except OSError as error:
+        raise ValueError("cannot read %s: %s" % (path, error)) from error
+
+    capacitors = {}
+    for _, element in lines:
+        words = element.split()
+        if not words or not words[0].startswith("c."):
+            continue
+        if len(words) < 4:
+            raise ValueError("%s: %s has no two nodes and a value" % (path, words[0]))
+        capacitors[words[0]] = (words[1], words[2], words[3])
+    if not capacitors:
+        raise ValueError("%s lists no capacitor inside a subcircuit" % path)
+    return capacitors
+
+
+def kit_capacitors(capacitances, listed, ends):
+    """Sum and count of the kit capacitors between the two nets of ends,
+    such as xcolumn.x and vout, from a `show c : capacitance` listing and an
+    expanded listing. A kit unit is the c1 of a subcircuit instance, valued
+    by the kit's parameter (c=), so an extraction's wire capacitors are left
+    out, whatever the hierarchy."""
+    unit = re.compile(r"^c\.(?:[^.]+\.)*x[^.]+\.c1$")
+    wanted = set(ends)
+    units = []
+    for name, (first, second, value) in listed.items():
+        if not unit.match(name) or not value.startswith("c=") or {first, second} != wanted:
+            continue
+        if name not in capacitances:
+            raise ValueError("%s has no value in the capacitance listing" % name)
+        units.append(capacitances[name])
     if not units:
-        raise ValueError("no kit capacitor lies in %s" % block)
+        raise ValueError("no kit capacitor lies between %s and %s" % tuple(ends))
     return sum(units), len(units)

@@ -20,6 +20,11 @@ export SDC_FILE           = $(FLOW_DIR)/trim_register.sdc
 # re-read after the clock tree, where ORFS has already dropped SDC_FILE
 export TRIM_REGISTER_SDC  = $(SDC_FILE)
 
+# Magic's full rules find licon.8a in these cells' GDS, which the column's
+# DRC reads. The platform adds its own list to this one.
+export DONT_USE_CELLS     = sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16 \
+                            sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
@@ -32,10 +37,16 @@ export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# The core holds two straps of met4 and of met5, so the grid reaches every row.
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5.52 5.44 54.28 54.4
-export PLACE_DENSITY = 0.40
+# The die is exactly the column's width, with a core of 66 sites by 7 rows,
+# the fewest that place and route cleanly, so the placer's target density
+# is raised to 0.80.
+export DIE_AREA        = 0 0 34 24.48
+export CORE_AREA       = 1.84 2.72 32.2 21.76
+export PLACE_DENSITY   = 0.80
+
+# supply straps and pin places for the column
+export PDN_TCL         = $(FLOW_DIR)/pdn.tcl
+export IO_CONSTRAINTS  = $(FLOW_DIR)/pins.tcl
 
 # ----------------------------------------------------------------------------
 # Timing repair

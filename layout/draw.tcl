@@ -37,6 +37,12 @@ proc draw::pin {name layer x1 y1 x2 y2} {
     magic::label $name c $layer
 }
 
+# Label alone, over metal drawn already
+proc draw::text {name layer x1 y1 x2 y2} {
+    magic::box {*}[at $x1 $y1] {*}[at $x2 $y2]
+    magic::label $name c $layer
+}
+
 # ----------------------------------------------------------------------------
 # Vias
 # ----------------------------------------------------------------------------
@@ -94,6 +100,19 @@ proc draw::tap_strip {diff cont x1 y1 x2 y2} {
     }
 }
 
+# Tap strip with contacts on li only, for rows that met1 crosses
+proc draw::tap_line {diff cont x1 y1 x2 y2} {
+    fill $diff  $x1 $y1 $x2 $y2
+    fill locali $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set cy [expr {($y1 + $y2) / 2.0}]
+        fill $cont [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
+    } else {
+        set cx [expr {($x1 + $x2) / 2.0}]
+        fill $cont [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
+    }
+}
+
 # Ring of 0.29 um tap strips with li and met1, outer edges given, so that
 # the ring can carry a supply rail
 proc draw::tap_ring {diff cont x1 y1 x2 y2} {
@@ -139,9 +158,32 @@ proc draw::device {name type x y params {turn 0}} {
     magic::select clear
 }
 
+# Kit gencell placed by its diffusion's lower-left corner. Past the diffusion
+# the kit draws a gate contact to 0.44 um (nfet) or 0.5 um (pfet), a bare
+# poly end to 0.13 um or 0.31 um, and a pfet's well 0.18 um past its ends.
+# A turned device has its botc contacts on the left and topc on the right.
+proc draw::mos {name type x y params {turn 0}} {
+    set pfet [string match p* $type]
+    set side [expr {[dict get $params botc] ? ($pfet ? 0.5 : 0.44) : ($pfet ? 0.31 : 0.13)}]
+    set end  [expr {$pfet ? 0.18 : 0.0}]
+    if {$turn} {
+        device $name $type [expr {$x - $side}] [expr {$y - $end}] $params 1
+    } else {
+        device $name $type [expr {$x - $end}] [expr {$y - $side}] $params
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+
+# Abutment box from the origin, which GDS and LEF take as the outline. The
+# property is kept in lambda, whereas the box reports internal units.
+proc draw::outline {width height} {
+    magic::box 0um 0um [format %.3fum $width] [format %.3fum $height]
+    lassign [magic::tech lambda] num den
+    magic::property FIXED_BBOX [lmap v [magic::box values] {expr {$v * $num / $den}}]
+}
 
 # Magic's DRC count goes to the log, then every cell and the GDS are written.
 # The Makefile takes the GDS as the proof of a whole run.

@@ -1,810 +1,869 @@
 # ----------------------------------------------------------------------------
-# skim_core.tcl   Felsa skimming core, drawn from the kit's generators
+# skim_core.tcl   Felsa skimming core in the 34 um column
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]
 
-# ============================================================================
-# Mirror and trim array
-# ============================================================================
-namespace eval mirror_dac {
-    variable x0 0
-    variable y0 0
-    variable htracks
-    variable vtracks
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+# From the bottom edge, which faces the CTIA: the trim switches, band 2, the
+# cascode array, band 1, the mirror and trim array, the blind loop and the
+# active loop. Both arrays share thirteen columns at a 2.55 um pitch, a
+# dummy column at each side and eleven of units, whose gate contacts meet on
+# met1 strips between the columns. Drains leave each column on met2 tracks
+# for the met1 buses of the bands, and other nets cross the arrays on met2
+# over the strips.
+set width         34.0
+set height        350.0
+set column_x0     1.69         ;# centre of the left dummy column
+set column_pitch  2.55
+set ring_x        {0.13 33.56} ;# side rings, 0.29 wide
+
+set band2_top     10.5         ;# met1 buses 0.5 um apart, downward
+set cascode_y0    11.03        ;# bottom of the cascode columns' diffusion
+set band1_top     46.5
+set mirror_y0     47.6         ;# bottom of the mirror columns' diffusion
+set end_l         7.0          ;# end dummies of the mirror columns
+set blind_y       210.92       ;# bottom of each bias loop
+set active_y      280.42
+
+set band1_nets    {bottin bottout bott3 bott2 bott1 bott0}
+set band2_nets    {mirror_in x leg3 leg2 leg1 leg0}
+
+# met2 track offsets from a column's centre, in the mirror array and for the
+# cascodes' sources (s) and drains (d)
+array set slot {
+    i -0.8   o 0.8   3 -0.4   2 -0.4   1 0.4   0 0.4   vss 0.0
+}
+array set cascode_slot {
+    si -0.8   so 0.8   s3 -0.4   s2 -0.4   s1 0.4   s0 0.4
+    di -0.4   do 0.4   d3 -0.8   d2 -0.8   d1 0.8   d0 0.8
+}
+array set unit_net {
+    i bottin   o bottout   3 bott3   2 bott2   1 bott1   0 bott0
+}
+array set drain_net {
+    i mirror_in   o x   3 leg3   2 leg2   1 leg1   0 leg0
 }
 
 # ----------------------------------------------------------------------------
-# Geometry
+# Mirror and trim plan
 # ----------------------------------------------------------------------------
+# Map columns 0 to 10, rows 18 (top) to 0. i and o are the input and output
+# units of the blind mirror, 3 to 0 the trim legs, d a spare unit held on
+# mirror_in. Slot (c, r) and slot (10 - c, 18 - r) carry the same net.
+set mirror_plan {
+    {i o i o i o i o i o i}
+    {i o i o i o i o i o i}
+    {i o i o i o i o i o i}
+    {o i o i o i o i o i o}
+    {o i o i o i o i o i o}
+    {o i o i o 3 o i o i o}
+    {i o i o i 3 i o i o i}
+    {i o i o i 3 i o i o i}
+    {i o i o 2 3 2 o i o i}
+    {d i o i 1 0 1 i o i d}
+    {i o i o 2 3 2 o i o i}
+    {i o i o i 3 i o i o i}
+    {i o i o i 3 i o i o i}
+    {o i o i o 3 o i o i o}
+    {o i o i o i o i o i o}
+    {o i o i o i o i o i o}
+    {i o i o i o i o i o i}
+    {i o i o i o i o i o i}
+    {i o i o i o i o i o i}
+}
 
-namespace eval mirror_dac {
-    variable ring        0.29   ;# p-tap ring width
-    variable clear       0.30   ;# ring to device diffusion
-    variable finger      7.29   ;# mirror finger pitch, L = 7 plus contact
-    variable cas_finger  1.29   ;# cascode finger pitch, L = 1 plus contact
-    variable row_pitch   2.55   ;# rows share their gate contact strips
-    variable dummy_step  2.85   ;# interior row to dummy row, poly kept apart
-    variable tap_gap     0.27   ;# n-diffusion to p-tap column
-    variable rows        23
-    variable bus_pitch   0.60
+# Pieces of every column, bottom up, with a p-tap row between neighbours:
+# fingers, each diffusion's net as vss or the map row of the unit that it
+# drains, and the tap row that takes the piece's vss. A pair shares its
+# drain, and single units sit at the ends of pieces. The end pieces are
+# dummies on mirror_in.
+set mirror_pieces {
+    {1 end             {}}
+    {3 {vss 0 vss 2}   below}
+    {3 {vss 3 vss 5}   below}
+    {3 {vss 6 vss 8}   below}
+    {1 {vss 9}         below}
+    {3 {10 vss 11 vss} above}
+    {3 {13 vss 14 vss} above}
+    {3 {16 vss 17 vss} above}
+    {1 end             {}}
+}
 
-    # track offsets from a row centre
-    variable slot
-    array set slot {
-        bottin  -0.8   bott3 -0.4   bott2 -0.4
-        vss      0.0
-        bottout  0.8   bott1  0.4   bott0  0.4
-    }
+# ----------------------------------------------------------------------------
+# Cascode plan
+# ----------------------------------------------------------------------------
+# Map columns 0 to 10, rows 24 (top) to 0, with the same symmetry. Each run
+# of one net is a piece of its own, - is an empty slot between pieces, and
+# t a p-tap that keeps the columns beside it within 15 um of a tap.
+set cascode_plan {
+    {o i i o t t t i o o i}
+    {o i i o t t t i o o i}
+    {o i i o t t t i o o i}
+    {o i i o t t t i o o i}
+    {o i i o t t t i o o i}
+    {o i i o t t t i o o i}
+    {o i i o t t t i o o i}
+    {o i i o t 3 t i o o i}
+    {o i i o t 3 t i o o i}
+    {o i i o t 3 t i o o i}
+    {o i i o t 3 2 i o o i}
+    {- i i o 1 - 2 i - o i}
+    {i - i - - 0 - - i - i}
+    {i o - i 2 - 1 o i i -}
+    {i o o i 2 3 t o i i o}
+    {i o o i t 3 t o i i o}
+    {i o o i t 3 t o i i o}
+    {i o o i t 3 t o i i o}
+    {i o o i t t t o i i o}
+    {i o o i t t t o i i o}
+    {i o o i t t t o i i o}
+    {i o o i t t t o i i o}
+    {i o o i t t t o i i o}
+    {i o o i t t t o i i o}
+    {i o o i t t t o i i o}
 }
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc mirror_dac::grid {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+proc column_x {k} {
+    return [expr {$::column_x0 + $k * $::column_pitch}]
 }
 
-proc mirror_dac::rect {layer x1 y1 x2 y2} {
-    variable x0
-    variable y0
-    box [grid [expr {$x0 + min($x1, $x2)}]] [grid [expr {$y0 + min($y1, $y2)}]] \
-        [grid [expr {$x0 + max($x1, $x2)}]] [grid [expr {$y0 + max($y1, $y2)}]]
-    paint $layer
+proc band1_y {net} {
+    return [expr {$::band1_top - 0.5 * [lsearch $::band1_nets $net]}]
 }
 
-# Via from met1 to met2 centred at (x, y). Each pad is stretched along its
-# wire (h or v) for the directional enclosure.
-proc mirror_dac::via {x y {m1 v} {m2 h}} {
-    if {$m1 eq "v"} {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    if {$m2 eq "h"} {
-        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    } else {
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc band2_y {net} {
+    return [expr {$::band2_top - 0.5 * [lsearch $::band2_nets $net]}]
 }
 
-# Via onto a horizontal met2 track, drawn later across all its vias
-proc mirror_dac::tap_h {x y net {m1 v}} {
-    variable htracks
-    via $x $y $m1 h
-    lappend htracks([format %.3f $y],$net) $x
+# vertical met2 track of 0.26 um through the given heights
+proc track {x ys} {
+    set ys [lsort -real $ys]
+    draw::fill metal2 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] \
+        [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
 }
 
-# Via onto a vertical met1 bus
-proc mirror_dac::tap_v {x y net {m2 h}} {
-    variable vtracks
-    via $x $y h $m2
-    lappend vtracks([format %.3f $x],$net) $y
+# turned column's contact joined to the gate strip at its side
+proc bridge {x y side} {
+    draw::fill metal1 [expr {$x + $side * 0.9}] [expr {$y - 0.115}] \
+        [expr {$x + $side * 1.3}] [expr {$y + 0.115}]
 }
 
-proc mirror_dac::draw_tracks {} {
-    variable htracks
-    variable vtracks
-    set spans {}
-    foreach key [array names htracks] {
-        lassign [split $key ,] y net
-        set xs [lsort -real $htracks($key)]
-        set left  [expr {[lindex $xs 0] - 0.16}]
-        set right [expr {[lindex $xs end] + 0.16}]
-        rect metal2 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
-        lappend spans [list $y $left $right $net]
-    }
-    foreach key [array names vtracks] {
-        lassign [split $key ,] x net
-        set ys [lsort -real $vtracks($key)]
-        rect metal1 [expr {$x - 0.16}] [expr {[lindex $ys 0] - 0.16}] \
-            [expr {$x + 0.16}] [expr {[lindex $ys end] + 0.16}]
-    }
-
-    # tracks of different nets within a pitch must not overlap
-    set faults {}
-    foreach a $spans {
-        foreach b $spans {
-            lassign $a ya la ra na
-            lassign $b yb lb rb nb
-            set na [lindex [split $na /] 0]
-            set nb [lindex [split $nb /] 0]
-            if {$na eq $nb || abs($ya - $yb) >= 0.395} continue
-            if {$la < $rb + 0.14 && $lb < $ra + 0.14} {
-                lappend faults "$na and $nb near y = $ya"
-            }
-        }
-    }
-    if {[llength $faults] > 0} {
-        error "mirror_dac: met2 tracks meet: $faults"
-    }
+# met2 down to a tap row on li
+proc tap_via {x y} {
+    draw::mcon $x $y
+    draw::via1 $x $y h
 }
 
-# nfet gencell with its diffusion's lower-left corner at (x, y). The
-# generator puts the cell's corner at the box, 0.44 um below the diffusion
-# under a gate contact strip and 0.13 um under a bare poly end.
-proc mirror_dac::nfet {name x y nf w l {topc 1} {botc 1}} {
-    variable x0
-    variable y0
-    set below [expr {$botc ? 0.44 : 0.13}]
-    box [grid [expr {$x0 + $x}]] [grid [expr {$y0 + $y - $below}]] \
-        [grid [expr {$x0 + $x}]] [grid [expr {$y0 + $y - $below}]]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf $nf \
-        guard 0 topc $topc botc $botc
-}
+# ============================================================================
+# Mirror and trim array
+# ============================================================================
 
-# pfet gencell likewise, whose corner is that of its own n-well
-proc mirror_dac::pfet {name x y nf w l {topc 1} {botc 0}} {
-    variable x0
-    variable y0
-    box [grid [expr {$x0 + $x - 0.18}]] [grid [expr {$y0 + $y - 0.31}]] \
-        [grid [expr {$x0 + $x - 0.18}]] [grid [expr {$y0 + $y - 0.31}]]
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf $nf \
-        guard 0 topc $topc botc $botc
-}
-
-# Tap strip with contacts, li and met1 along its length
-proc mirror_dac::tap_strip {x1 y1 x2 y2 {diff psubdiff} {cont psubdiffcont} {metal 1}} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set cy [expr {($y1 + $y2) / 2.0}]
-        rect $cont [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-        if {$metal} {
-            rect mcon [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-        }
-    } else {
-        set cx [expr {($x1 + $x2) / 2.0}]
-        rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-        if {$metal} {
-            rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-        }
-    }
-    if {$metal} {
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-}
-
-proc mirror_dac::pin {name x1 y1 x2 y2} {
-    rect metal2 $x1 $y1 $x2 $y2
-    variable x0
-    variable y0
-    box [grid [expr {$x0 + $x1}]] [grid [expr {$y0 + $y1}]] \
-        [grid [expr {$x0 + $x2}]] [grid [expr {$y0 + $y2}]]
-    label $name c metal2
-}
-
-# ----------------------------------------------------------------------------
-# Common-centroid plan
-# ----------------------------------------------------------------------------
-# Every row holds a dummy, two unit pairs, one centre unit, two unit pairs
-# and a dummy. A pair shares its drain, so the plan is made of pairs, and
-# the centre column of single units takes the odd legs. Slot (row, pair)
-# and slot (22 - row, 3 - pair) always carry the same net.
-
-proc mirror_dac::pair_net {row pair} {
-    if {$row > 11 || ($row == 11 && $pair >= 2)} {
-        set row  [expr {22 - $row}]
-        set pair [expr {3 - $pair}]
-    }
-    if {$row == 10 && $pair in {1 2}} { return bott3 }
-    if {$row == 11 && $pair == 1}     { return bott2 }
-    if {$row == 11 && $pair == 0}     { return bottin }
-    # one extra pair orbit for the input, 23 against 20
-    if {$row == 0  && $pair == 1}     { return bottin }
-    return [expr {($row + $pair) % 2 ? "bottout" : "bottin"}]
-}
-
-proc mirror_dac::single_net {row} {
-    if {$row > 11} { set row [expr {22 - $row}] }
-    if {$row == 11}        { return bott0 }
-    if {$row == 10}        { return bott1 }
-    if {$row in {1 3 5 7}} { return bottin }
-    return bottout
-}
-
-# ----------------------------------------------------------------------------
-# Mirror, cascodes, switches and complements
-# ----------------------------------------------------------------------------
-
-proc mirror_dac {x0 y0} {
-    namespace eval mirror_dac {
-        array unset htracks
-        array unset vtracks
-        array set htracks {}
-        array set vtracks {}
-    }
-    set mirror_dac::x0 $x0
-    set mirror_dac::y0 $y0
-    namespace upvar mirror_dac ring ring clear clear finger finger \
-        cas_finger cas_finger row_pitch row_pitch dummy_step dummy_step \
-        tap_gap tap_gap rows rows bus_pitch bus_pitch slot slot
-
-    # Array frame
-    # Each row is cut in five by p-tap columns, because no n-diffusion may
-    # lie more than 15 um from a substrate tap and a row is 86 um long.
-    set xa [expr {$ring + $clear}]
-    set pieces {3 2 1 2 3}
-    set columns {}
+proc mirror_array {} {
+    set y $::mirror_y0
     set starts {}
-    set x $xa
-    foreach nf $pieces {
-        lappend starts $x
-        for {set i 0} {$i <= $nf} {incr i} { lappend columns [expr {$x + 0.145 + $i * $finger}] }
-        set x [expr {$x + $nf * 7.0 + ($nf + 1) * 0.29 + $tap_gap + $ring + $tap_gap}]
+    set taps {}
+    foreach piece $::mirror_pieces {
+        lassign $piece nf diffs
+        set l [expr {$diffs eq "end" ? $::end_l : 7.0}]
+        lappend starts $y
+        set y [expr {$y + $nf * ($l + 0.29) + 0.29}]
+        lappend taps [expr {$y + 0.415}]
+        set y [expr {$y + 0.83}]
     }
-    set xe [expr {$x - $tap_gap - $ring - $tap_gap}]
-    set aw [expr {$xe + $clear + $ring}]
-    set yd0 [expr {$ring + $clear + 0.44 + 1.0}]
-    set yr0 [expr {$yd0 + $dummy_step}]
-    set ytop [expr {$yr0 + ($rows - 1) * $row_pitch}]
-    set yd1 [expr {$ytop + $dummy_step}]
-    set ah [expr {$yd1 + 1.0 + 0.44 + $clear + $ring}]
+    set top [expr {$y - 0.83}]
+    set taps [lrange $taps 0 end-1]
 
-    # Side block frame
-    set bus [dict create]
-    set k 0
-    foreach net {bottin bottout mirror_in x bott3 bott2 bott1 bott0} {
-        dict set bus $net [expr {$aw + $clear + 0.16 + $k * $bus_pitch}]
-        incr k
+    # rings, tap rows and gate strips
+    lassign $::ring_x left right
+    foreach y [list [expr {$::mirror_y0 - 0.56}] [expr {$top + 0.27}]] {
+        draw::tap_strip psubdiff psubdiffcont $left $y [expr {$right + 0.29}] [expr {$y + 0.29}]
     }
-    set xc [expr {[dict get $bus bott0] + 0.16 + 0.3}]
-    set wt [expr {$xc + 10 * $cas_finger + 0.29 + $clear + $ring}]
-
-    # ------------------------------------------------------------------
-    # Guard ring
-    # ------------------------------------------------------------------
-    # One ring goes round the whole drawing, and a bar down the array's
-    # right side closes the array on its own.
-
-    mirror_dac::tap_strip 0 0 $wt $ring
-    mirror_dac::tap_strip 0 [expr {$ah - $ring}] $wt $ah
-    foreach x [list 0 [expr {$aw - $ring}] [expr {$wt - $ring}]] {
-        mirror_dac::tap_strip $x $ring [expr {$x + $ring}] [expr {$ah - $ring}]
+    foreach y $taps {
+        draw::tap_line psubdiff psubdiffcont [expr {$left + 0.29}] [expr {$y - 0.145}] \
+            $right [expr {$y + 0.145}]
     }
-    foreach x [lrange $starts 1 end] {
-        set x [expr {$x - $tap_gap - $ring}]
-        mirror_dac::tap_strip $x $ring [expr {$x + $ring}] [expr {$ah - $ring}] psubdiff psubdiffcont 0
+    for {set k 0} {$k < 12} {incr k} {
+        set x [expr {[column_x $k] + 1.275}]
+        draw::fill metal1 [expr {$x - 0.115}] [expr {$::mirror_y0 + 0.03}] \
+            [expr {$x + 0.115}] [expr {$top - 0.03}]
     }
 
-    # ------------------------------------------------------------------
-    # Mirror array
-    # ------------------------------------------------------------------
-
-    # dummy rows, contacted on their outer side only
-    foreach {name y topc botc bar} [list bot $yd0 0 1 -1 top $yd1 1 0 1] {
-        foreach nf $pieces x $starts piece {a b c d e} {
-            mirror_dac::nfet mirror_dummy_${name}_$piece $x [expr {$y - 1.0}] $nf 2 7 $topc $botc
-        }
-        mirror_dac::rect metal1 0 [expr {$y + $bar * 0.9}] $aw [expr {$y + $bar * 1.39}]
-    }
-
-    # dummy columns tie their gates to their outer diffusion
-    mirror_dac::rect metal1 [expr {$xa + 0.03}] [expr {$yd0 - 1.39}] [expr {$xa + 0.40}] [expr {$yd1 + 1.39}]
-    mirror_dac::rect metal1 [expr {$xe - 0.40}] [expr {$yd0 - 1.39}] [expr {$xe - 0.03}] [expr {$yd1 + 1.39}]
-
-    for {set row 0} {$row < $rows} {incr row} {
-        set yc [expr {$yr0 + $row * $row_pitch}]
-        foreach nf $pieces x $starts piece {a b c d e} {
-            mirror_dac::nfet mirror_${row}_$piece $x [expr {$yc - 1.0}] $nf 2 7
-        }
-
-        set nets [list vss vss [mirror_dac::pair_net $row 0] vss \
-                      vss [mirror_dac::pair_net $row 1] vss \
-                      vss [mirror_dac::single_net $row] \
-                      vss [mirror_dac::pair_net $row 2] vss \
-                      vss [mirror_dac::pair_net $row 3] vss vss]
-        foreach x $columns net $nets {
-            mirror_dac::tap_h $x [expr {$yc + $slot($net)}] $net
-        }
-
-        # vss onto the array's right ring bar
-        mirror_dac::tap_h [expr {$aw - $ring / 2.0}] $yc vss h
-    }
-
-    # Gate lines are shared by rows and joined from the first to the last
-    # unit. Every finger's poly also joins the lines above and below it, so
-    # a via to the bus on every sixth line is enough.
-    set gate_left  [expr {$xa + $finger + 0.31}]
-    set gate_right [expr {$xe - $finger - 0.31}]
-    set gate_via   [expr {$xe - $finger - 0.29 - 3.5}]
-    for {set line 0} {$line <= $rows} {incr line} {
-        set y [expr {$yr0 - 1.275 + $line * $row_pitch}]
-        mirror_dac::rect metal1 $gate_left [expr {$y - 0.115}] $gate_right [expr {$y + 0.115}]
-        if {$line % 6 == 0 || $line == $rows} {
-            mirror_dac::tap_h $gate_via $y mirror_in h
-            mirror_dac::tap_h [dict get $bus mirror_in] $y mirror_in
-            mirror_dac::tap_v [dict get $bus mirror_in] $y mirror_in
-        }
-    }
-
-    # array drain tracks onto the buses
-    for {set row 0} {$row < $rows} {incr row} {
-        set yc [expr {$yr0 + $row * $row_pitch}]
-        foreach net {bottin bottout bott3 bott2 bott1 bott0} {
-            set key [format %.3f [expr {$yc + $slot($net)}]],$net
-            if {[info exists mirror_dac::htracks($key)]} {
-                mirror_dac::tap_v [dict get $bus $net] [expr {$yc + $slot($net)}] $net
-                lappend mirror_dac::htracks($key) [dict get $bus $net]
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [column_x $k]
+        set c [expr {$k - 1}]
+        set side [expr {$k == 12 ? -1 : 1}]
+        set params [list w 2 l 7 nf 1 guard 0 topc [expr {$k < 12}] botc [expr {$k > 0}]]
+        array unset drains
+        set index 0
+        foreach piece $::mirror_pieces y $starts {
+            lassign $piece nf diffs tap
+            set l [expr {$diffs eq "end" ? $::end_l : 7.0}]
+            dict set params nf $nf
+            dict set params l $l
+            draw::mos mirror_${k}_$index nfet_01v8 [expr {$x - 1.0}] $y $params 1
+            set contacts {}
+            for {set j 0} {$j <= $nf} {incr j} {
+                lappend contacts [expr {$y + 0.145 + $j * ($l + 0.29)}]
             }
-        }
-    }
+            incr index
 
-    # ------------------------------------------------------------------
-    # Cascodes
-    # ------------------------------------------------------------------
-    # Rows line up with the array rows and share their gate strips. The
-    # top five rows hold the trim legs, each with its switches and
-    # complement to its right, so those rows keep their right part clear.
-
-    set stack {}
-    for {set row -1} {$row <= 8} {incr row} {
-        lappend stack $row 10 bottin -0.8 mirror_in
-    }
-    for {set row 9} {$row <= 17} {incr row} {
-        lappend stack $row 10 bottout 0.8 x
-    }
-    lappend stack 18 2 bottout 0.8 x
-    lappend stack 19 4 bott3 0.8 leg3  20 4 bott3 0.8 leg3  21 4 bott2 0.8 leg2
-    lappend stack 22 2 bott1 0.8 leg1  23 1 bott0 0.8 leg0
-
-    foreach {row count source source_slot drain} $stack {
-        set yc [expr {$yr0 + $row * $row_pitch}]
-        mirror_dac::nfet cascode_$row $xc [expr {$yc - 1.0}] $count 2 1
-        for {set i 0} {$i <= $count} {incr i} {
-            set x [expr {$xc + 0.145 + $i * $cas_finger}]
-            if {$i % 2 == 0} {
-                mirror_dac::tap_h $x [expr {$yc + $source_slot}] $source
-            } else {
-                mirror_dac::tap_h $x $yc $drain
+            # dummy columns, end pieces and spare units lie wholly on mirror_in
+            set units {}
+            foreach net $diffs {
+                if {[string is integer $net] && $c >= 0 && $c <= 10} {
+                    lappend units [lindex $::mirror_plan [expr {18 - $net}] $c]
+                }
             }
+            if {$k == 0 || $k == 12 || $diffs eq "end" || "d" in $units} {
+                foreach cy $contacts {
+                    bridge $x $cy $side
+                }
+                continue
+            }
+
+            # vss to the piece's tap row, drains gathered by unit
+            set vss {}
+            foreach net $diffs cy $contacts {
+                if {$net eq "vss"} {
+                    draw::via1 $x $cy h
+                    lappend vss $cy
+                } else {
+                    lappend drains([lindex $::mirror_plan [expr {18 - $net}] $c]) $cy
+                }
+            }
+            set ty [lindex $taps [expr {$tap eq "above" ? $index - 1 : $index - 2}]]
+            tap_via $x $ty
+            track $x [concat $vss $ty]
         }
-        foreach side {-1 1} {
-            set y [expr {$yc + $side * 1.275}]
-            mirror_dac::rect metal1 [expr {$xc + 0.31}] [expr {$y - 0.115}] \
-                [expr {$xc + $count * $cas_finger - 0.02}] [expr {$y + 0.115}]
-        }
 
-        # sources from their buses, drains to the mirror input and to x
-        set y [expr {$yc + $source_slot}]
-        mirror_dac::tap_v [dict get $bus $source] $y $source
-        lappend mirror_dac::htracks([format %.3f $y],$source) [dict get $bus $source]
-        if {$drain in {mirror_in x}} {
-            mirror_dac::tap_v [dict get $bus $drain] $yc $drain
-            lappend mirror_dac::htracks([format %.3f $yc],$drain) [dict get $bus $drain]
+        # drains down to band 1
+        foreach unit [array names drains] {
+            set tx [expr {$x + $::slot($unit)}]
+            set bus [band1_y $::unit_net($unit)]
+            foreach cy $drains($unit) {
+                draw::via1 $tx $cy h
+            }
+            track $tx [concat $drains($unit) $bus]
+            draw::via1 $tx $bus h
         }
     }
-
-    # ------------------------------------------------------------------
-    # Steering switches and complements
-    # ------------------------------------------------------------------
-    # Per bit, left to right: on and dump switch (x, leg, vdd), a p-tap
-    # for the inverter's source, the inverter nfet, then its pfet in one
-    # n-well with the tap that carries vdd up to the port.
-
-    set xq [expr {$xc + 4 * $cas_finger + 0.29 + 0.75}]
-    set xn [expr {$xq + 2.88}]
-    set xp [expr {$xn + 1.35}]
-    set xt [expr {$xp + 1.03}]
-    set vdd_bus [expr {$xt + 0.205}]
-    set bit_rows {3 19  2 21  1 22  0 23}
-
-    # the leg of bit 3 spans two rows, joined beside its cascodes
-    set xj [expr {$xq - 0.375}]
-    foreach row {19 20} {
-        set yc [expr {$yr0 + $row * $row_pitch}]
-        mirror_dac::tap_h $xj $yc leg3
-        mirror_dac::tap_v $xj $yc leg3
-    }
-
-    foreach {bit row} $bit_rows {
-        set yc [expr {$yr0 + $row * $row_pitch}]
-        mirror_dac::nfet trim_switch_$bit $xq [expr {$yc - 0.5}] 2 1 0.5 1 0
-        mirror_dac::nfet trim_inv_n_$bit $xn [expr {$yc - 0.21}] 1 0.42 0.15 1 0
-        mirror_dac::pfet trim_inv_p_$bit $xp [expr {$yc - 0.42}] 1 0.84 0.15 1 0
-
-        set d0 [expr {$xq + 0.145}]
-        set d1 [expr {$xq + 0.935}]
-        set d2 [expr {$xq + 1.725}]
-        set g1 [expr {$xq + 0.54}]
-        set g2 [expr {$xq + 1.33}]
-        set gn [expr {$xn + 0.365}]
-        set gp [expr {$xp + 0.365}]
-
-        # leg from its cascode drains
-        mirror_dac::tap_h $d1 $yc leg$bit
-
-        # x and vdd leave the switch below its diffusion
-        foreach x [list $d0 $d2] net [list x/b$bit vdd/b$bit] {
-            mirror_dac::rect metal1 [expr {$x - 0.13}] [expr {$yc - 0.96}] [expr {$x + 0.13}] [expr {$yc - 0.5}]
-            mirror_dac::tap_h $x [expr {$yc - 0.8}] $net
-        }
-        mirror_dac::tap_v [dict get $bus x] [expr {$yc - 0.8}] x
-        lappend mirror_dac::htracks([format %.3f [expr {$yc - 0.8}]],x/b$bit) [dict get $bus x]
-        mirror_dac::tap_h $vdd_bus [expr {$yc - 0.8}] vdd/b$bit h
-
-        # inverter source to a tap beside it and on to the ring
-        set xs [expr {$xq + 2.17}]
-        mirror_dac::tap_strip $xs [expr {$yc - 0.4}] [expr {$xs + 0.41}] [expr {$yc + 0.4}]
-        mirror_dac::rect locali [expr {$xs + 0.2}] [expr {$yc - 0.1}] [expr {$xn + 0.2}] [expr {$yc + 0.1}]
-        mirror_dac::tap_h [expr {$xs + 0.205}] $yc vss/b$bit
-        mirror_dac::tap_h [expr {$wt - $ring / 2.0}] $yc vss/b$bit h
-
-        # pfet source to the n-well tap
-        mirror_dac::rect locali [expr {$xp + 0.5}] [expr {$yc - 0.1}] [expr {$xt + 0.2}] [expr {$yc + 0.1}]
-
-        # complement from the inverter drains to the dump gate
-        set xm [expr {($xn + 0.585 + $xp + 0.145) / 2.0}]
-        mirror_dac::rect metal1 [expr {$xn + 0.47}] [expr {$yc - 0.1}] [expr {$xp + 0.26}] [expr {$yc + 0.1}]
-        mirror_dac::rect metal1 [expr {$xm - 0.13}] [expr {$yc - 0.1}] [expr {$xm + 0.13}] [expr {$yc + 0.96}]
-        mirror_dac::rect metal1 [expr {$g2 - 0.13}] [expr {$yc + 0.66}] [expr {$g2 + 0.13}] [expr {$yc + 0.96}]
-        mirror_dac::tap_h $xm [expr {$yc + 0.8}] code${bit}b
-        mirror_dac::tap_h $g2 [expr {$yc + 0.8}] code${bit}b
-
-        # code to the on switch gate and both inverter gates
-        foreach x [list $g1 $gn $gp] bottom {0.66 0.37 0.625} {
-            mirror_dac::rect metal1 [expr {$x - 0.13}] [expr {$yc + $bottom}] [expr {$x + 0.13}] [expr {$yc + 1.36}]
-            mirror_dac::tap_h $x [expr {$yc + 1.2}] code$bit
-        }
-        lappend mirror_dac::htracks([format %.3f [expr {$yc + 1.2}]],code$bit) [expr {$wt - 0.16}]
-    }
-
-    # n-well and its tap for the four pfets
-    set ylow  [expr {$yr0 + 19 * $row_pitch - 1.2}]
-    set yhigh [expr {$yr0 + 23 * $row_pitch + 0.42 + 0.5}]
-    mirror_dac::rect nwell [expr {$xp - 0.23}] $ylow [expr {$xt + 0.59}] $yhigh
-    mirror_dac::tap_strip $xt [expr {$ylow + 0.2}] [expr {$xt + 0.41}] [expr {$yhigh - 0.5}] \
-        nsubdiff nsubdiffcont 1
-
-    # ------------------------------------------------------------------
-    # Wires and ports
-    # ------------------------------------------------------------------
-
-    mirror_dac::draw_tracks
-
-    # ports on met2 across the top ring and at the right edge
-    set ytap [expr {$ah - $ring - 0.35}]
-    foreach {name x} [list mirror_in [dict get $bus mirror_in] x [dict get $bus x] vdd $vdd_bus] {
-        mirror_dac::via $x $ytap h v
-        mirror_dac::pin $name [expr {$x - 0.2}] [expr {$ytap - 0.16}] [expr {$x + 0.2}] $ah
-    }
-
-    # the buses run up to the port vias
-    foreach {x y} [list [dict get $bus mirror_in] [expr {$yr0 - 1.275}] \
-                       [dict get $bus x] [expr {$yr0 + 9 * $row_pitch}] \
-                       $vdd_bus [expr {$yhigh - 0.5}]] {
-        mirror_dac::rect metal1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$ytap + 0.16}]
-    }
-
-    # ota_bias from the top gate line of the cascodes
-    set yline [expr {$yr0 + 23 * $row_pitch + 1.275}]
-    set xg [expr {$xc + 0.29 + 0.5}]
-    mirror_dac::via $xg $yline h v
-    mirror_dac::pin ota_bias [expr {$xg - 0.2}] [expr {$yline - 0.16}] [expr {$xg + 0.2}] $ah
-
-    # vss taken from the top ring
-    mirror_dac::via 2.0 [expr {$ah - $ring / 2.0}] h h
-    mirror_dac::pin vss 1.8 [expr {$ah - $ring}] 2.2 $ah
-
-    foreach {bit row} $bit_rows {
-        set y [expr {$yr0 + $row * $row_pitch + 1.2}]
-        mirror_dac::pin code$bit [expr {$wt - 0.4}] [expr {$y - 0.13}] $wt [expr {$y + 0.13}]
-    }
-
-    select clear
-    box [mirror_dac::grid $x0] [mirror_dac::grid $y0] \
-        [mirror_dac::grid [expr {$x0 + $wt}]] [mirror_dac::grid [expr {$y0 + $ah}]]
-    return [list $wt $ah]
+    return $top
 }
 
 # ============================================================================
-# Bias loops and compensation
+# Cascode array
 # ============================================================================
-# Coordinates are in um from the origin passed to each proc. The gencells are
-# placed by the lower-left corner of their bounding box, and the offsets below
-# follow the kit generator's layout of each device.
+# A lower piece has its source at the bottom, an upper piece at the top.
 
-# The loops draw with the shared procedures, whose origin each proc sets.
-namespace eval loops {
-    namespace path ::draw
-}
+proc cascode_array {} {
+    set y0 $::cascode_y0
+    set top [expr {$y0 + 25 * 1.29 + 0.29}]
+    for {set k 0} {$k < 12} {incr k} {
+        set x [expr {[column_x $k] + 1.275}]
+        draw::fill metal1 [expr {$x - 0.115}] [expr {$y0 + 0.03}] [expr {$x + 0.115}] [expr {$top - 0.03}]
+    }
 
-# label alone, over metal drawn already
-proc loops::text {name layer x1 y1 x2 y2} {
-    magic::box {*}[at $x1 $y1] {*}[at $x2 $y2]
-    magic::label $name c $layer
-}
-
-# every loop device without its own guard ring
-proc loops::device {name type x y params {turn 0}} {
-    draw::device $name $type $x $y [concat $params {guard 0}] $turn
-}
-
-# ----------------------------------------------------------------------------
-# Bias loop
-# ----------------------------------------------------------------------------
-# Outline 55.11 um x 35.98 um. Pass device along the bottom in its own well,
-# mirror load above it, and the OTA's NMOS in one column on the right.
-
-proc bias_loop {x0 y0 prefix {vdd vdd} {vss vss} {vbias vbias} {sense sense}
-                {bol bol} {drain drain} {ota_bias ota_bias}} {
-    draw::origin $x0 $y0
-    loops::draw_loop $prefix $vdd $vss $vbias $sense $bol $drain $ota_bias
-}
-
-proc loops::draw_loop {prefix vdd vss vbias sense bol drain ota_bias} {
-
-    # pass device, 50 fingers, sources on the even strips
-    fill nwell 0 0 41.17 11.825
-    ring nsubdiff nsubdiffcont 0.18 0.18 40.99 11.645
-    device ${prefix}_pass pfet_01v8_lvt 0.51 0.38 {w 10 l 0.5 nf 50 topc 1 botc 0}
-    fill metal1 1.02 10.895 40.15 11.125
-    fill metal2 0    2.1 40.6 3.1
-    fill metal2 0    7.6 40.6 8.6
-    for {set k 0} {$k <= 50} {incr k} {
-        set x [expr {0.835 + 0.79 * $k}]
-        if {$k % 2 == 0} {
-            via1 $x 2.6
-        } else {
-            via1 $x 8.1
+    # dummy columns on ota_bias
+    foreach k {0 12} side {1 -1} {
+        set x [column_x $k]
+        draw::mos cascode_dummy_$k nfet_01v8 [expr {$x - 1.0}] $y0 \
+            [list w 2 l 1 nf 25 guard 0 topc [expr {$k == 0}] botc [expr {$k == 12}]] 1
+        for {set j 0} {$j <= 25} {incr j} {
+            bridge $x [expr {$y0 + 0.145 + $j * 1.29}] $side
         }
     }
-    fill locali 0.18 5.0 0.92 5.5
-    fill locali 40.25 5.0 40.99 5.5
 
-    # mirror load, two rows with common-centroid pairs
-    # Upper row drains: mirror, output. Lower row: output, mirror.
-    # Dummies are 0.5 um long on the shared end diffusion, to keep the
-    # loop near 2,000 um2; their gate and both sides are on vdd.
-    fill nwell 0 13.095 44.41 35.98
-    ring nsubdiff nsubdiffcont 0.18 13.275 44.23 35.8
-    device ${prefix}_load_d  pfet_01v8_lvt 1.30  13.92  {w 10 l 10 nf 4 topc 0 botc 0}
-    device ${prefix}_load_u  pfet_01v8_lvt 1.30  24.375 {w 10 l 10 nf 4 topc 0 botc 1}
-    device ${prefix}_dummy_dl pfet_01v8_lvt 0.51  13.73  {w 10 l 0.5 nf 1 topc 0 botc 1}
-    device ${prefix}_dummy_dr pfet_01v8_lvt 42.46 13.73  {w 10 l 0.5 nf 1 topc 0 botc 1}
-    device ${prefix}_dummy_ul pfet_01v8_lvt 0.51  24.565 {w 10 l 0.5 nf 1 topc 1 botc 0}
-    device ${prefix}_dummy_ur pfet_01v8_lvt 42.46 24.565 {w 10 l 0.5 nf 1 topc 1 botc 0}
-    foreach bx {0.51 42.46} {
-        fill metal1 [expr {$bx + 0.21}] 13.795 [expr {$bx + 1.23}] 14.33
-        fill metal1 [expr {$bx + 0.21}] 34.775 [expr {$bx + 1.23}] 35.31
+    for {set c 0} {$c <= 10} {incr c} {
+        set k [expr {$c + 1}]
+        set x [column_x $k]
+        set rows {}
+        for {set r 0} {$r < 25} {incr r} {
+            lappend rows [lindex $::cascode_plan [expr {24 - $r}] $c]
+        }
+
+        # runs of one net
+        set runs {}
+        set start 0
+        for {set r 1} {$r <= 25} {incr r} {
+            if {$r == 25 || [lindex $rows $r] ne [lindex $rows $start]} {
+                lappend runs [lindex $rows $start] $start [expr {$r - 1}]
+                set start $r
+            }
+        }
+
+        array unset up
+        array unset down
+        set index 0
+        foreach {unit first end} $runs {
+            set low  [expr {$y0 + $first * 1.29}]
+            set high [expr {$y0 + ($end + 1) * 1.29 + 0.29}]
+            if {$unit eq "-"} continue
+
+            # tap, 0.27 um clear of the diffusion beside it
+            if {$unit eq "t"} {
+                set bottom [expr {$first == 0 ? $y0 : $low + 0.56}]
+                set upper  [expr {$end == 24 ? $top : $high - 0.56}]
+                draw::tap_line psubdiff psubdiffcont [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $upper
+                set ty [expr {$first == 0 ? $bottom + 0.5 : $upper - 0.5}]
+                tap_via $x $ty
+                lappend ::cascode_taps $x $ty [expr {$first == 0 ? "down" : "up"}]
+                continue
+            }
+
+            set nf [expr {$end - $first + 1}]
+            draw::mos cascode_${k}_$index nfet_01v8 [expr {$x - 1.0}] $low \
+                [list w 2 l 1 nf $nf guard 0 topc 1 botc 1] 1
+            incr index
+            set lower [expr {$first + $end < 24}]
+            for {set j 0} {$j <= $nf} {incr j} {
+                set cy [expr {$low + 0.145 + $j * 1.29}]
+                if {$lower ? $j % 2 == 0 : ($nf - $j) % 2 == 0} {
+                    lappend up($unit) $cy
+                } else {
+                    lappend down($unit) $cy
+                }
+            }
+        }
+
+        # sources up to band 1, drains down to band 2
+        foreach unit [array names up] {
+            set tx [expr {$x + $::cascode_slot(s$unit)}]
+            set bus [band1_y $::unit_net($unit)]
+            foreach cy $up($unit) {
+                draw::via1 $tx $cy h
+            }
+            track $tx [concat $up($unit) $bus]
+            draw::via1 $tx $bus h
+        }
+        foreach unit [array names down] {
+            set tx [expr {$x + $::cascode_slot(d$unit)}]
+            set bus [band2_y $::drain_net($unit)]
+            foreach cy $down($unit) {
+                draw::via1 $tx $cy h
+            }
+            track $tx [concat $down($unit) $bus]
+            draw::via1 $tx $bus h
+        }
     }
-    foreach y {19.0 29.5} {
-        fill locali 0.18 $y 0.92 [expr {$y + 0.5}]
-        fill locali 43.49 $y 44.23 [expr {$y + 0.5}]
-    }
-
-    # mirror gates and diode drains
-    # The lower row has no gate contacts and is joined to the upper row's
-    # fingers in poly. The 0.03 um poly bridge keeps the upper contacts
-    # 0.235 um from the lower diffusion (licon.9).
-    for {set j 0} {$j < 4} {incr j} {
-        set x [expr {1.77 + 10.29 * $j}]
-        fill poly $x 24.3 [expr {$x + 10.0}] 24.45
-    }
-    fill metal1 1.81  24.44 44.9  24.67
-    fill metal1 11.80 24.5  12.03 24.9
-    fill metal1 32.38 24.2  32.61 24.5
-
-    # vdd lines over both rows
-    fill metal2 0.3 15.4 43.9 16.4
-    fill metal2 0.3 32.1 43.9 33.1
-    fill metal2 0.3 15.4 1.3  33.1
-    fill metal2 4.0 32.1 5.0  35.98
-    foreach k {0 2 4} {
-        set x [expr {1.625 + 10.29 * $k}]
-        via1 $x 15.9
-        via1 $x 32.6
-    }
-
-    # OTA output over the load, down to the pass gate and up to the port
-    fill metal2 10.0  21.6 45.15 27.4
-    fill metal2 44.55 10.7 45.15 35.98
-    fill metal2 39.2  10.7 45.15 11.3
-    fill metal2 44.55 33.5 47.2  34.1
-    via1 32.495 26.5
-    via1 11.915 22.5
-    via1 39.8   11.01 h
-
-    # NMOS column: tail, then dummy, input pair and dummy turned upright
-    # The pair's dummies are on their own diffusion and wholly on vss, since
-    # a shared end would put a drain on them.
-    ring psubdiff psubdiffcont 45.6 12.47 55.11 35.8
-    device ${prefix}_tail     nfet_01v8 46.20 12.85 {w 2 l 4 nf 1 topc 1 botc 0}
-    device ${prefix}_dummy_nl nfet_01v8 46.07 15.72 {w 8 l 0.5 nf 1 topc 1 botc 0} 1
-    device ${prefix}_pair     nfet_01v8 46.07 17.07 {w 8 l 8 nf 2 topc 1 botc 0} 1
-    device ${prefix}_dummy_nu nfet_01v8 46.07 34.21 {w 8 l 0.5 nf 1 topc 1 botc 0} 1
-
-    # input pair: sense finger and output drain on top, vbias below
-    fill metal1 44.6 17.10 44.9 24.67
-    fill metal1 44.6 17.10 46.3 17.33
-    via1 47.0    33.795 h
-    via1 50.635  25.505 h
-    via1 50.635  13.98
-    fill metal2 50.45 13.8 50.85 25.7
-    via1 54.475  21.0
-    via1 54.475  30.0
-    fill metal2 54.3 20.7 55.11 21.3
-    fill metal2 54.3 29.7 55.11 30.3
-
-    # dummies and tail source to the ring
-    foreach y {15.72 34.21} {
-        fill metal1 54.0 [expr {$y + 0.03}] 54.59 [expr {$y + 1.05}]
-    }
-    fill locali 45.6 15.78 46.4 15.95
-    fill locali 45.6 35.06 46.4 35.23
-    fill locali 45.6 13.5  46.43 13.9
-
-    # tail source and gate down to the bottom edge
-    fill metal2 46.1 0 46.6 14.1
-    fill metal2 48.2 0 48.8 15.4
-    via1 46.345 13.98
-    via1 48.5   15.255 h
-
-    # ports and internal nets
-    text $vdd      metal2 4.0   35.5  5.0   35.98
-    text $vss      metal2 46.1  0     46.6  0.5
-    text $vbias    metal2 54.6  20.7  55.11 21.3
-    text $sense    metal2 54.6  29.7  55.11 30.3
-    text $bol      metal2 0     2.1   0.5   3.1
-    text $drain    metal2 0     7.6   0.5   8.6
-    text $ota_bias metal2 48.2  0     48.8  0.5
-    text ${prefix}_gate        metal2 44.55 35.5  45.15 35.98
-    text ${prefix}_xota_tail   metal2 50.45 20.0  50.85 20.4
-    text ${prefix}_xota_mirror metal1 44.6  20.0  44.9  20.4
 }
 
-# ----------------------------------------------------------------------------
+proc bands {} {
+    foreach net [concat $::band1_nets $::band2_nets] {
+        set y [expr {$net in $::band1_nets ? [band1_y $net] : [band2_y $net]}]
+        draw::fill metal1 0.8 [expr {$y - 0.13}] 33.2 [expr {$y + 0.13}]
+    }
+}
+
+# ============================================================================
+# Trim switches and complements
+# ============================================================================
+# One 2 um slice a bit over its code pin: the complement's nfet, its pfet in
+# a shared well under the vdd rail, and the on and dump switch. The switch
+# stands higher in every other slice, so that neighbours' gate contacts keep
+# the poly spacing. The code line climbs on the left, the complement on the
+# right.
+
+proc trim_slice {bit x high} {
+    set inv_n {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
+    set inv_p {w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1}
+    draw::mos trim_inv_n_$bit nfet_01v8 [expr {$x - 0.21}] 0.82 $inv_n 1
+    draw::mos trim_inv_p_$bit pfet_01v8 [expr {$x - 0.42}] 2.08 $inv_p 1
+    set switch_y [expr {$high ? 5.5 : 3.89}]
+    draw::mos trim_switch_$bit nfet_01v8 [expr {$x - 0.5}] $switch_y \
+        {w 1 l 0.5 nf 2 guard 0 topc 1 botc 1} 1
+
+    # nfet source to the ring, pfet source and dump drain to the rail
+    draw::fill metal1 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] 0.965
+    draw::fill metal1 [expr {$x - 0.1}] 2.665 [expr {$x + 0.1}] [expr {$switch_y + 0.145}]
+
+    # code
+    set line [expr {$x - 0.775}]
+    draw::fill metal2 [expr {$line - 0.13}] 0.34 [expr {$x + 0.2}] 0.6
+    draw::via1 [expr {$x - 0.485}] 1.185
+    draw::fill metal2 $line 1.055 [expr {$x - 0.485}] 1.315
+    draw::via1 [expr {$x - 0.74}] 2.445
+    draw::via1 $line [expr {$switch_y + 1.33}]
+    draw::fill metal2 [expr {$line - 0.13}] 0.34 [expr {$line + 0.13}] [expr {$switch_y + 1.49}]
+
+    # complement
+    draw::fill metal1 $x 1.405 [expr {$x + 0.23}] 2.225
+    draw::via1 [expr {$x + 0.3}] 2.225 h
+    draw::fill metal2 [expr {$x + 0.17}] 2.095 [expr {$x + 0.905}] 2.355
+    draw::via1 [expr {$x + 0.775}] [expr {$switch_y + 0.54}]
+    draw::fill metal2 [expr {$x + 0.645}] 2.095 [expr {$x + 0.905}] [expr {$switch_y + 0.7}]
+
+    # x and the leg up to band 2
+    foreach dx {-0.25 0.25} cy [list [expr {$switch_y + 1.725}] [expr {$switch_y + 0.935}]] \
+            net [list x leg$bit] {
+        draw::via1 [expr {$x + $dx}] $cy h
+        track [expr {$x + $dx}] [list $cy [band2_y $net]]
+        draw::via1 [expr {$x + $dx}] [band2_y $net] h
+    }
+}
+
+proc trim_switches {} {
+    draw::fill nwell 3.2 1.9 11.6 3.55
+    draw::tap_strip nsubdiff nsubdiffcont 3.4 3.08 11.4 3.37
+    foreach bit {3 2 1 0} x {4.0 6.0 8.0 10.0} high {0 1 0 1} {
+        trim_slice $bit $x $high
+    }
+}
+
+# ============================================================================
+# Bias loops
+# ============================================================================
+# Each loop is 67.42 um tall. The right column holds the load pair in its
+# well and the pass device in its own well above it. The left column holds,
+# from the bottom up, the boost's pfets with their sink mirror beside the
+# well, the boost pair with the ota_bias units, and the input pair. Between
+# the columns run met2 lanes for ota_bias, x and, in the blind loop,
+# mirror_in. The gate net gathers on a met2 trunk, vbias comes down the left
+# edge on met2 and sense on met1.
+
+set lane_ota_bias 10.05
+set lane_x        10.615
+set lane_mirror   11.2
+set trunk_x       9.5
+
+proc bias_loop {prefix y0 drain} {
+    draw::origin 0 $y0
+    set trunk $::trunk_x
+
+    # ------------------------------------------------------------------
+    # Load pair
+    # ------------------------------------------------------------------
+    # Two turned columns of four fingers, each with a mirror and an output
+    # pair, crossed. The mirror drains reach the gate strip between them.
+    draw::fill nwell 11.33 0 33.87 44.27
+    draw::ring nsubdiff nsubdiffcont 11.51 0.18 33.69 44.09
+    draw::mos ${prefix}_load_a pfet_01v8_lvt 12.28 1.41 {w 10 l 10 nf 4 guard 0 topc 1 botc 0} 1
+    draw::mos ${prefix}_load_b pfet_01v8_lvt 22.92 1.41 {w 10 l 10 nf 4 guard 0 topc 0 botc 1} 1
+    foreach x {12.28 22.92} side {a b} topc {0 1} {
+        foreach y {0.62 42.57} end {low high} {
+            draw::mos ${prefix}_load_${side}_$end pfet_01v8_lvt $x $y \
+                [list w 10 l 0.5 nf 1 guard 0 topc $topc botc [expr {!$topc}]] 1
+        }
+    }
+    draw::fill metal1 22.485 1.44 22.715 44.7
+    draw::fill metal1 22.2 11.73 22.6 11.96
+    draw::fill metal1 22.6 32.31 23.0 32.54
+
+    # dummies wholly on vdd with the ring
+    foreach x1 {11.45 32.6} x2 {12.6 33.75} {
+        draw::fill metal1 $x1 0.65 $x2 1.67
+        draw::fill metal1 $x1 42.6 $x2 43.62
+    }
+    foreach y {1.16 43.11} {
+        draw::mcon 11.595 $y
+        draw::mcon 33.605 $y
+    }
+
+    # vdd from the plate
+    foreach y {0.765 1.555 22.135 42.715 43.505} {
+        draw::via1 32.3 $y h
+    }
+    foreach y {1.555 22.135 42.715} {
+        draw::via1 21.9 $y h
+        draw::fill metal2 21.77 [expr {$y - 0.13}] 32.43 [expr {$y + 0.13}]
+    }
+    draw::fill metal2 32.15 0.6 32.45 43.67
+    foreach y {6.7 17.0 27.3 37.6} {
+        draw::via2 32.3 $y
+    }
+
+    # outputs to the trunk, column b's across column a on met2
+    draw::fill metal1 [expr {$trunk - 0.1}] 32.31 12.4 32.54
+    draw::via1 $trunk 32.425 h
+    draw::via1 23.3 11.845 h
+    draw::fill metal2 11.69 11.715 23.46 11.975
+    draw::via1 11.82 11.845 h
+    draw::fill metal1 [expr {$trunk - 0.1}] 11.73 11.98 11.96
+    draw::via1 $trunk 11.845 h
+
+    # ------------------------------------------------------------------
+    # Pass device
+    # ------------------------------------------------------------------
+    # Two rows of 25 fingers, gate strip between them. The drains share one
+    # met2 plate, which leaves for its lane on the left.
+    draw::fill nwell 12.59 45.54 33.87 67.42
+    draw::ring nsubdiff nsubdiffcont 12.77 45.72 33.69 67.24
+    draw::mos ${prefix}_pass_1 pfet_01v8_lvt 13.21 46.16 {w 10 l 0.5 nf 25 guard 0 topc 1 botc 0}
+    draw::mos ${prefix}_pass_2 pfet_01v8_lvt 13.21 56.80 {w 10 l 0.5 nf 25 guard 0 topc 0 botc 1}
+    draw::fill metal1 [expr {$trunk - 0.1}] 56.365 33.2 56.595
+    draw::via1 $trunk 56.48 h
+    for {set j 0} {$j <= 25} {incr j} {
+        set x [expr {13.355 + 0.79 * $j}]
+        foreach y [expr {$j % 2 ? {54.5 58.5} : {47.5 65.5}}] {
+            draw::via1 $x $y
+        }
+    }
+    draw::fill metal2 13.1 47.25 33.82 47.75
+    draw::fill metal2 13.1 65.25 33.82 65.75
+    draw::fill metal2 33.52 47.25 33.82 65.75
+    draw::fill metal2 13.1 54.25 33.0 58.75
+    set lane [expr {$drain eq "x" ? $::lane_x : $::lane_mirror}]
+    draw::fill metal2 [expr {$lane - 0.15}] 56.0 13.2 57.0
+
+    # end sources to the well ring
+    foreach y {51.0 61.6} {
+        draw::fill locali 12.77 $y 13.44 [expr {$y + 0.4}]
+    }
+
+    # ------------------------------------------------------------------
+    # Boost pfets
+    # ------------------------------------------------------------------
+    # The left column holds limit below the loads, in 1 um fingers of L = 2
+    # whose gates share a pref strip at the left. Its contacts from the
+    # bottom are vdd, limit, vdd, then boost, vdd, boost, vdd, pref, vdd,
+    # cut, vdd and cut, so refp sits between bload and cload. The drains
+    # leave to the right on met1 for the met2 lines of cut, boost and
+    # limit, which run down to a short column at the lower right. There the
+    # contacts of floor, up and dnp are, from the bottom, floor, out, limit
+    # and sink.
+    set cut_x   3.65
+    set boost_x 4.15
+    set limit_x 5.15
+    draw::fill nwell 1.0 1.0 6.95 29.62
+    draw::ring nsubdiff nsubdiffcont 1.18 1.18 6.77 29.44
+    draw::mos ${prefix}_limit pfet_01v8 2.0 4.6 {w 1 l 2 nf 2 guard 0 topc 0 botc 1} 1
+    draw::mos ${prefix}_loads pfet_01v8 2.0 9.87 {w 1 l 2 nf 8 guard 0 topc 0 botc 1} 1
+    draw::fill metal1 1.565 4.91 1.795 29.415
+    draw::fill metal1 1.7 19.06 2.2 19.29
+
+    # vdd to the ring, the ring to the plate
+    foreach y {4.745 9.325 12.305 16.885 21.465 26.045} {
+        draw::fill metal1 2.9 [expr {$y - 0.115}] 6.8 [expr {$y + 0.115}]
+        draw::mcon 6.685 $y
+    }
+    draw::mcon 1.265 20.0
+    draw::via1 1.265 20.0
+    draw::fill metal2 1.135 19.84 1.395 20.76
+    draw::via2 1.265 20.6
+    draw::fill metal3 1.08 20.415 1.7 20.785
+
+    # drains to their lines
+    foreach y {10.015 14.595 23.755 28.335 7.035} x [list $boost_x $boost_x $cut_x $cut_x $limit_x] {
+        draw::fill metal1 2.9 [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+        draw::via1 $x $y h
+    }
+
+    # floor, up and dnp
+    draw::mos ${prefix}_floor pfet_01v8 4.9 1.7 {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0} 1
+    draw::mos ${prefix}_up_down pfet_01v8 4.9 2.49 {w 1 l 0.5 nf 2 guard 0 topc 0 botc 1} 1
+    foreach y {1.845 2.635 3.425 4.215} x {5.4 5.4 5.15 5.65} {
+        draw::via1 $x $y h
+    }
+
+    # gates of up and dnp from their lines, floor's from the vss line
+    foreach y {3.03 3.82} x [list $boost_x $cut_x] {
+        draw::via1 $x $y h
+        draw::fill metal1 $x [expr {$y - 0.115}] 4.6 [expr {$y + 0.115}]
+    }
+    draw::fill metal1 6.105 2.125 7.45 2.355
+
+    # lines up to the boost pair
+    draw::fill metal2 [expr {$cut_x - 0.13}] 3.66 [expr {$cut_x + 0.13}] 30.495
+    draw::fill metal2 [expr {$boost_x - 0.13}] 2.87 [expr {$boost_x + 0.13}] 33.075
+    draw::fill metal2 [expr {$limit_x - 0.13}] 3.265 [expr {$limit_x + 0.13}] 7.195
+
+    # ------------------------------------------------------------------
+    # Sink mirror
+    # ------------------------------------------------------------------
+    # dn below dnd between the well and the trunk, their gates on a strip
+    # at the right and a p-tap under the vss line at the left. Contacts from
+    # the bottom: floor, vss and sink.
+    draw::mos ${prefix}_sink nfet_01v8 7.9 1.7 {w 1 l 1 nf 2 guard 0 topc 1 botc 0} 1
+    draw::tap_strip psubdiff psubdiffcont 7.3 1.5 7.6 4.7
+    draw::fill metal1 7.45 3.02 7.95 3.25
+    draw::fill metal1 9.06 2.01 9.29 4.54
+    draw::fill metal1 8.8 4.31 9.29 4.54
+
+    # floor and sink across, out to the trunk
+    draw::via1 8.4 1.845 h
+    draw::fill metal2 5.27 1.715 8.53 1.975
+    draw::via1 8.4 4.425 h
+    draw::fill metal2 5.52 4.085 8.53 4.345
+    draw::fill metal2 5.27 2.505 [expr {$trunk + 0.15}] 2.765
+
+    # ------------------------------------------------------------------
+    # Boost pair and ota_bias units
+    # ------------------------------------------------------------------
+    # Boost pair from the bottom: cut, bn (sense), btail, bp (vbias), boost.
+    # Unit columns, left: pref, vss, btail, and right: tail, vss, btail.
+    draw::ring psubdiff psubdiffcont 0.6 29.75 9.94 42.82
+    draw::mos ${prefix}_boost_pair nfet_01v8 1.5 30.19 {w 4 l 1 nf 2 guard 0 topc 0 botc 1} 1
+    draw::mos ${prefix}_units_a nfet_01v8 4.8 33.33 {w 2 l 4 nf 2 guard 0 topc 1 botc 0} 1
+    draw::mos ${prefix}_units_b nfet_01v8 7.35 33.33 {w 2 l 4 nf 2 guard 0 topc 0 botc 1} 1
+    draw::fill metal1 6.96 33.36 7.19 42.17
+
+    # cut and boost from their lines
+    draw::via1 $cut_x 30.335 h
+    draw::via1 $boost_x 32.915 h
+
+    # btail
+    draw::via1 5.0 42.055 h
+    draw::via1 7.6 42.055 h
+    draw::fill metal2 4.87 41.925 7.73 42.185
+    draw::fill metal2 4.87 31.47 5.13 42.185
+    draw::via1 5.0 31.625 h
+
+    # vss to the ring
+    draw::via1 5.7 37.765 h
+    draw::via1 7.6 37.765 h
+    draw::fill metal2 5.57 37.635 7.73 37.895
+    draw::fill metal1 9.35 37.65 10.0 37.88
+    draw::mcon 9.855 37.765
+
+    # tail up to the input pair
+    draw::via1 8.6 33.475 h
+    draw::via1 8.6 52.875 h
+    draw::fill metal2 8.47 33.32 8.73 53.03
+
+    # pref down to the pfets' gate strip
+    draw::via1 6.4 33.475 h
+    draw::fill metal2 6.27 29.14 6.53 33.63
+    draw::via1 6.4 29.3
+    draw::fill metal1 1.565 29.185 6.56 29.415
+
+    # ota_bias across the right unit column to its lane
+    draw::fill metal1 7.0 35.5 [expr {$::lane_ota_bias + 0.1}] 35.73
+    draw::via1 $::lane_ota_bias 35.615 h
+
+    # ------------------------------------------------------------------
+    # Input pair
+    # ------------------------------------------------------------------
+    # From the bottom: mirror, inp (vbias), tail, inn (sense), out, between
+    # dummies wholly on vss.
+    draw::ring psubdiff psubdiffcont 0.6 42.65 9.94 63.1
+    draw::mos ${prefix}_pair nfet_01v8 1.5 44.44 {w 8 l 8 nf 2 guard 0 topc 0 botc 1} 1
+    foreach y {43.09 61.58} end {low high} {
+        draw::mos ${prefix}_pair_$end nfet_01v8 1.5 $y {w 8 l 0.5 nf 1 guard 0 topc 0 botc 1} 1
+        draw::fill metal1 1.11 [expr {$y + 0.03}] 1.8 [expr {$y + 1.05}]
+        draw::mcon 0.685 [expr {$y + 0.54}]
+        draw::fill metal1 0.54 [expr {$y + 0.42}] 1.2 [expr {$y + 0.66}]
+    }
+    draw::fill metal1 9.4 44.47 22.715 44.7
+    draw::fill metal1 9.4 61.05 [expr {$trunk + 0.1}] 61.28
+    draw::via1 $trunk 61.165 h
+
+    # ------------------------------------------------------------------
+    # Inputs and trunk
+    # ------------------------------------------------------------------
+    # vbias reaches the lower finger of each pair, sense the upper one.
+    draw::fill metal2 1.075 32.11 1.375 67.0
+    draw::via1 1.225 48.58
+    draw::via1 1.225 32.27
+    draw::fill metal1 0.085 30.8 0.315 67.0
+    foreach y {57.02 30.98} {
+        draw::fill metal1 0.085 [expr {$y - 0.2}] 1.34 [expr {$y + 0.2}]
+    }
+    draw::fill metal2 [expr {$trunk - 0.15}] 0.35 [expr {$trunk + 0.15}] 61.33
+    draw::fill metal2 [expr {$drain eq "x" ? 8.85 : 0.115}] 0.35 [expr {$trunk + 0.15}] 0.65
+
+    draw::origin 0 0
+}
+
+# ============================================================================
 # Compensation capacitors
-# ----------------------------------------------------------------------------
-# Outline 64.66 um x 63.95 um, four units in two columns. The left column is
-# mirrored, so the four top plates meet on a met4 spine down the middle. Two
-# groups side by side make a block of 129.32 um x 63.95 um, and the core
-# reaches each spine and the vdd plate from outside the block.
+# ============================================================================
+# Eight units in one column over the arrays and the blind loop, on one vdd
+# plate. No via2 may lie under a capm, and met3 of other nets must keep
+# 1.34 um from every capm (capm.11). So the blind group's top plates reach
+# their loop on a met4 lane along the left edge, and the active group's
+# through an island 1.34 um above the top capm.
 
-proc compensation {x0 y0 prefix} {
-    draw::origin $x0 $y0
-    loops::draw_caps $prefix
+set cap_x       17.57        ;# centre, capm from x = 1.84 to 31.84
+set cap_top     263.12       ;# centre of the top unit
+set cap_pitch   30.9
+
+proc cap_y {k} {
+    return [expr {$::cap_top - (7 - $k) * $::cap_pitch}]
 }
 
-proc loops::draw_caps {prefix} {
-    set left   16.18
-    set right  48.48
-    set bottom 17.6
-    set top    48.5
-
-    # units
-    foreach {unit cx cy} [list 1 $left $bottom 2 $right $bottom \
-                               3 $left $top    4 $right $top] {
-        device ${prefix}_cc$unit cap_mim_m3_1 [expr {$cx - 15.93}] \
-            [expr {$cy - 15.2}] {w 30 l 30}
-        if {$cx == $left} {
-            magic::select cell ${prefix}_cc$unit
-            magic::sideways
-            magic::select clear
+proc capacitors {} {
+    for {set k 0} {$k < 8} {incr k} {
+        set y [cap_y $k]
+        set group [expr {$k < 4 ? "xblind" : "xactive"}]
+        draw::device ${group}_cc[expr {$k % 4 + 1}] cap_mim_m3_1 \
+            [expr {$::cap_x - 15.93}] [expr {$y - 15.2}] {w 30 l 30}
+        if {$k < 7} {
+            draw::fill metal3 1.64 [expr {$y + 15.2}] 33.5 [expr {[cap_y [expr {$k + 1}]] - 15.2}]
+        }
+        if {$k < 4} {
+            draw::fill metal4 0.1 [expr {$y - 1.0}] 2.3 [expr {$y + 1.0}]
+        } elseif {$k < 7} {
+            draw::fill metal4 2.5 [expr {$y + 14.8}] 31.0 [expr {[cap_y [expr {$k + 1}]] - 14.8}]
         }
     }
 
-    # bottom plate on vdd, top-plate spine
-    fill metal3 0.25 2.4 64.41 63.7
-    fill metal4 31.58 0.25 33.08 63.305
+    # blind group
+    set island [expr {$::blind_y + 0.5}]
+    draw::fill metal4 0.1 [expr {[cap_y 0] - 1.0}] 0.7 [expr {$island + 0.8}]
+    draw::fill metal3 0.1 [expr {$island - 0.4}] 0.49 [expr {$island + 0.8}]
+    draw::via2 0.3 $island
+    draw::via3 0.3 [expr {$island + 0.6}]
+
+    # active group
+    set top [expr {[cap_y 7] + 15.0}]
+    set island [expr {$top + 1.62}]
+    draw::fill metal4 7.5 [expr {$top - 0.5}] 9.3 [expr {$island + 0.19}]
+    draw::fill metal3 7.5 [expr {$island - 0.28}] 9.3 [expr {$island + 0.28}]
+    draw::via3 7.8 $island
+    draw::via2 9.0 $island
+    draw::fill metal2 8.85 $island 9.15 [expr {$::active_y + 0.65}]
+
+    # plate down to the vdd pin, and up both margins to the active loop
+    draw::fill metal3 17.0 0 20.0 [expr {[cap_y 0] - 15.0}]
+    set plate_top [expr {[cap_y 7] + 15.2}]
+    draw::fill metal3 32.1 [expr {$plate_top - 0.5}] 33.5 [expr {$::active_y + 38.0}]
+    draw::fill metal3 1.08 [expr {$plate_top - 0.5}] 1.7 [expr {$::active_y + 20.8}]
 }
 
 # ============================================================================
-# Core
+# Rings, supplies and lanes
 # ============================================================================
-# The joining wires use the shared drawing procedures at the core's origin.
-namespace eval core {
-    namespace path {::loops ::draw}
-    variable loop_x   107.0  ;# loops right of the array, 1.96 um channel
-    variable loop_h   35.98
-    variable loop_gap 1.44   ;# pass-device wells of the two loops 1.27 um apart at least
+
+proc supplies_and_lanes {mirror_top} {
+    lassign $::ring_x left right
+
+    # guard ring round the arrays and the trim slices
+    draw::tap_strip psubdiff psubdiffcont $left 0.13 [expr {$right + 0.29}] 0.42
+    foreach x [list $left $right] {
+        draw::tap_strip psubdiff psubdiffcont $x 0.42 [expr {$x + 0.29}] [expr {$mirror_top + 0.27}]
+    }
+
+    # vss pin to the ring, and the cascode taps
+    draw::fill metal3 13.0 0 16.0 1.5
+    draw::via2 14.5 1.2
+    draw::via1 14.5 0.3 h
+    draw::fill metal2 14.37 0.14 14.63 1.2
+    draw::fill metal1 12.6 0.3 12.9 7.13
+    draw::fill metal1 12.6 6.87 20.0 7.13
+    foreach {x y direction} $::cascode_taps {
+        set end [expr {$direction eq "down" ? 7.0 : $::mirror_y0 - 0.415}]
+        draw::via1 $x $end h
+        track $x [list $y $end]
+    }
+
+    # vss to the loops' p-tap rings, which would otherwise reach it only
+    # through the substrate
+    foreach y1 [list [expr {$mirror_top + 0.4}] [expr {$::blind_y + 62.95}]] \
+            y2 [list $::blind_y $::active_y] {
+        draw::fill metal1 7.3 $y1 7.6 [expr {$y2 + 29.92}]
+        draw::mcon 7.45 [expr {$y2 + 29.835}]
+    }
+    draw::mcon 7.45 [expr {$::blind_y + 63.015}]
+
+    # vdd pin to the complement rail
+    draw::via2 18.5 3.22
+    draw::fill metal2 11.05 3.09 18.5 3.35
+    draw::via1 11.2 3.22 h
+
+    # x
+    draw::fill metal3 22.2 0 24.8 9.2
+    draw::via2 23.5 9.0
+    draw::fill metal2 23.37 9.0 23.63 [band2_y x]
+    draw::via1 23.5 [band2_y x] h
+    set x $::lane_x
+    draw::via1 $x [band2_y x] h
+    draw::fill metal2 [expr {$x - 0.15}] [band2_y x] [expr {$x + 0.15}] [expr {$::active_y + 57.0}]
+
+    # ota_bias over the left dummy columns, into the cascode strips, then
+    # across to its lane
+    set jog [expr {$mirror_top + 0.72}]
+    draw::fill metal2 1.85 0 2.15 [expr {$jog + 0.15}]
+    draw::fill metal2 1.85 [expr {$::cascode_y0 + 4.53}] 2.965 [expr {$::cascode_y0 + 4.79}]
+    draw::via1 2.965 [expr {$::cascode_y0 + 4.66}]
+    set x $::lane_ota_bias
+    draw::fill metal2 1.85 [expr {$jog - 0.15}] [expr {$x + 0.15}] [expr {$jog + 0.15}]
+    draw::fill metal2 [expr {$x - 0.15}] [expr {$jog - 0.15}] [expr {$x + 0.15}] [expr {$::active_y + 35.77}]
+
+    # mirror_in from band 2 and from the blind pass device to the strips
+    set x [expr {[column_x 4] + 1.275}]
+    draw::via1 $x [band2_y mirror_in] h
+    draw::via1 $x [expr {$::mirror_y0 + 0.2}]
+    track $x [list [band2_y mirror_in] [expr {$::mirror_y0 + 0.2}]]
+    draw::via1 $x [expr {$mirror_top - 0.2}]
+    draw::fill metal2 [expr {$x - 0.13}] [expr {$mirror_top - 0.36}] [expr {$x + 0.13}] [expr {$jog + 0.15}]
+    set lane $::lane_mirror
+    draw::fill metal2 [expr {$lane - 0.15}] [expr {$jog - 0.15}] [expr {$x + 0.13}] [expr {$jog + 0.15}]
+    draw::fill metal2 [expr {$lane - 0.15}] [expr {$jog - 0.15}] [expr {$lane + 0.15}] [expr {$::blind_y + 57.0}]
 }
 
-# met5 down to met2, for the capacitors' top plates
-proc core::stack {x y} {
-    fill metal5 [expr {$x - 0.8}]  [expr {$y - 0.8}]  [expr {$x + 0.8}]  [expr {$y + 0.8}]
-    fill metal4 [expr {$x - 0.6}]  [expr {$y - 0.6}]  [expr {$x + 0.6}]  [expr {$y + 0.6}]
-    fill via4   [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    fill metal3 [expr {$x - 0.3}]  [expr {$y - 0.3}]  [expr {$x + 0.3}]  [expr {$y + 0.3}]
-    via3 $x $y
-    via2 $x $y
-}
+# ============================================================================
+# Pins
+# ============================================================================
+# Above the blind loop met3 is free of capacitors, so the loop inputs come
+# down from the top pins on met3 lanes.
 
-# ----------------------------------------------------------------------------
-# Floor plan and joining wires
-# ----------------------------------------------------------------------------
-
-proc skim_core {} {
-    core::draw
-}
-
-proc core::draw {} {
-    variable loop_x
-    variable loop_h
-    variable loop_gap
-    set lx $loop_x
-    set lh $loop_h
-    set gap $loop_gap
-    set ya [expr {$lh + $gap}]
-    set gate_x [expr {$lx + 44.85}]
-    set vss_x  [expr {$lx + 46.35}]
-    set bias_x [expr {$lx + 48.5}]
-    set vdd_x  [expr {$lx + 0.8}]
-    set port_x [expr {$lx + 54.6}]
-    set mid    [expr {$lh + $gap / 2.0}]
-
-    # blocks
-    mirror_dac 0 0
-    bias_loop $lx 0   xblind  vdd vss vbias sense_blind bol_blind mirror_in ota_bias
-    bias_loop $lx $ya xactive vdd vss vbias sense_act   bol_act   x         ota_bias
-    compensation 0     0 xactive
-    compensation 64.66 0 xblind
-
-    draw::origin 0.0 0.0
-
-    # One vdd plate under all eight capacitors
-    fill metal3 64.41 2.4 64.91 63.7
-
-    # top plates over met5 to each loop's gate
-    # The active group's strap crosses the blind group, whose top plates are
-    # met4 too, so both straps run on met5.
-    foreach {spine y} [list 32.33 [expr {$ya + 20.0}] 96.99 20.0] {
-        fill metal5 [expr {$spine - 0.8}] [expr {$y - 0.8}] [expr {$gate_x + 0.8}] [expr {$y + 0.8}]
-        fill via4   [expr {$spine - 0.59}] [expr {$y - 0.59}] [expr {$spine + 0.59}] [expr {$y + 0.59}]
-        stack $gate_x $y
+proc pins {} {
+    set h $::height
+    draw::pin ota_bias metal2 1.8 0 2.2 0.6
+    foreach name {code3 code2 code1 code0} x {4.0 6.0 8.0 10.0} {
+        draw::pin $name metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.6
+    }
+    draw::pin vss metal3 13.0 0 16.0 1.0
+    draw::pin vdd metal3 17.0 0 20.0 1.0
+    draw::pin x   metal3 22.2 0 24.8 1.0
+    foreach name {bol_act sense_act vbias sense_blind bol_blind} x {4.0 6.0 17.0 28.0 30.0} {
+        draw::pin $name metal2 [expr {$x - 0.2}] [expr {$h - 0.6}] [expr {$x + 0.2}] $h
     }
 
-    # loop vdd runs up to the plate, clear of the capacitors
-    # No via2 may lie under a capacitor, so the plate is carried right of
-    # the block to each loop's lower vdd run.
-    foreach y [list 15.9 [expr {$ya + 15.9}]] {
-        fill metal3 129.0 [expr {$y - 0.4}] 131.5 [expr {$y + 0.4}]
-        via2 131.2 $y
+    # bol_act on met2 to the pass rows, sense_act on met1
+    set y [expr {$::active_y + 66.7}]
+    draw::fill metal2 3.8 [expr {$y - 0.13}] 4.2 $h
+    draw::fill metal2 3.8 [expr {$y - 0.13}] 13.5 [expr {$y + 0.13}]
+    draw::fill metal2 13.3 [expr {$::active_y + 65.5}] 13.6 [expr {$y + 0.13}]
+    set y [expr {$::active_y + 67.25}]
+    draw::fill metal1 0.085 [expr {$::active_y + 66.5}] 0.315 [expr {$y + 0.115}]
+    draw::fill metal1 0.085 [expr {$y - 0.115}] 6.13 [expr {$y + 0.115}]
+    draw::via1 6.0 $y
+    draw::fill metal2 5.8 [expr {$y - 0.16}] 6.2 $h
+
+    # vbias to the active line, then down to the blind one
+    set upper [expr {$::active_y + 64.2}]
+    set lower [expr {$::active_y - 0.7}]
+    draw::via2 17.0 [expr {$h - 0.3}]
+    draw::fill metal3 16.85 $upper 17.15 [expr {$h - 0.3}]
+    draw::fill metal3 1.04 [expr {$upper - 0.15}] 17.15 [expr {$upper + 0.15}]
+    draw::via2 1.225 $upper
+    draw::fill metal3 2.85 $lower 3.15 $upper
+    draw::via2 3.0 $lower
+    draw::fill metal2 1.075 [expr {$lower - 0.13}] 3.0 [expr {$lower + 0.13}]
+    draw::fill metal2 1.075 [expr {$::blind_y + 66.5}] 1.375 $lower
+
+    # sense_blind
+    set upper [expr {$::active_y + 63.2}]
+    set lower [expr {$::active_y - 0.1}]
+    draw::via2 28.0 [expr {$h - 0.3}]
+    draw::fill metal3 27.85 $upper 28.15 [expr {$h - 0.3}]
+    draw::fill metal3 3.85 [expr {$upper - 0.15}] 28.15 [expr {$upper + 0.15}]
+    draw::fill metal3 3.85 $lower 4.15 $upper
+    draw::via2 4.0 $lower
+    draw::fill metal2 0.2 [expr {$lower - 0.13}] 4.0 [expr {$lower + 0.13}]
+    draw::via1 0.3 $lower
+    draw::fill metal1 0.085 [expr {$::blind_y + 66.5}] 0.315 $lower
+
+    # bol_blind
+    set lower [expr {$::active_y - 0.7}]
+    draw::via2 30.0 [expr {$h - 0.3}]
+    draw::fill metal3 29.85 $lower 30.15 [expr {$h - 0.3}]
+    draw::via2 30.0 $lower
+    draw::fill metal2 29.85 [expr {$::blind_y + 65.5}] 30.15 $lower
+
+    # inner nets for probes
+    foreach prefix {xblind xactive} y0 [list $::blind_y $::active_y] {
+        draw::text ${prefix}_gate metal2 9.35 [expr {$y0 + 5.0}] 9.65 [expr {$y0 + 5.4}]
+        draw::text ${prefix}_xota_tail metal2 8.47 [expr {$y0 + 45.0}] 8.73 [expr {$y0 + 45.4}]
+        draw::text ${prefix}_xota_mirror metal1 15.0 [expr {$y0 + 44.47}] 15.4 [expr {$y0 + 44.7}]
     }
-
-    # vbias joined at the loops' right edge, over the NMOS columns
-    fill metal3 [expr {$port_x + 0.1}] 20.8 [expr {$port_x + 0.4}] [expr {$ya + 21.2}]
-    via2 [expr {$port_x + 0.25}] 21.0
-    via2 [expr {$port_x + 0.25}] [expr {$ya + 21.0}]
-
-    # vss and ota_bias from the blind loop's lower ends, up past its NMOS
-    # column on met3, to the active loop and into the gap between the loops
-    foreach {x top} [list $vss_x 13.9 $bias_x 15.2] {
-        fill metal3 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$ya + 0.3}]
-        via2 $x $top
-        via2 $x [expr {$ya + 0.3}]
-    }
-    via2 $vss_x  [expr {$mid - 0.42}]
-    via1 $vss_x  [expr {$mid - 0.42}]
-    via2 $bias_x [expr {$mid + 0.28}]
-    via1 $bias_x [expr {$mid + 0.28}]
-
-    # gap runs: vss to the array's right ring bar, ota_bias to its channel track
-    fill metal1 104.8 [expr {$mid - 0.57}] $vss_x  [expr {$mid - 0.27}]
-    fill metal1 105.85 [expr {$mid + 0.13}] $bias_x [expr {$mid + 0.43}]
-
-    # channel tracks between the array and the loops, met2
-    # mirror_in to the blind loop's drain, ota_bias, x to the active loop's
-    set tracks [list mirror_in 105.5 8.1 67.0 87.8 \
-                     ota_bias  106.0 [expr {$mid + 0.28}] 69.7 92.05 \
-                     x         106.55 [expr {$ya + 8.1}] 68.5 88.4]
-    foreach {net x bottom level port} $tracks {
-        fill metal2 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] $level
-        via2 $x $level
-        fill metal3 [expr {$port - 0.15}] [expr {$level - 0.15}] [expr {$x + 0.15}] [expr {$level + 0.15}]
-        via2 $port $level
-        fill metal2 [expr {$port - 0.15}] 65.5 [expr {$port + 0.15}] $level
-    }
-    via1 106.0 [expr {$mid + 0.28}]
-    fill metal2 105.5 7.95 $lx 8.25
-    fill metal2 106.55 [expr {$ya + 7.95}] $lx [expr {$ya + 8.25}]
-
-    # array vdd to the active loop's vdd port, met3 above the array
-    fill metal3 102.75 70.85 [expr {$lx + 4.65}] 71.15
-    via2 102.925 71.0
-    fill metal2 102.775 65.5 103.075 71.0
-    via2 [expr {$lx + 4.5}] 71.0
+    draw::text mirror_in metal2 11.05 [expr {$::blind_y + 20.0}] 11.35 [expr {$::blind_y + 20.4}]
 }
 
 # ----------------------------------------------------------------------------
@@ -812,6 +871,16 @@ proc core::draw {} {
 # ----------------------------------------------------------------------------
 
 load skim_core
-skim_core
+set cascode_taps {}
+set mirror_top [mirror_array]
+cascode_array
+bands
+trim_switches
+bias_loop xblind $blind_y mirror_in
+bias_loop xactive $active_y x
+capacitors
+supplies_and_lanes $mirror_top
+pins
+draw::outline $width $height
 draw::finish skim_core
 quit -noprompt

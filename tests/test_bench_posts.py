@@ -94,11 +94,16 @@ def write_column(folder, residual=8.6e-9, code=11, cint=11.3e-12, settle=20e-6, 
             level[time >= 125e-6] = 0.5 * 1.62
         pins.append(level)
     write_table(folder / "column.txt", NAMES, [time, vout, vdd, vdd - bias, vdd - bias, blind] + pins)
-    # eight kit units in the CTIA, and capacitors that are not Cint
-    names = ["c.xcolumn.xctia.x%d.c1" % unit for unit in range(8)] + ["c.xcolumn.xctia.cw0", "c.xcolumn.xcore.x3.c1"]
+    # eight kit units between x and vout, a wire capacitor beside them and a
+    # compensation unit of the core, as an extraction of the whole column
+    # names them
+    names = ["c.xcolumn.x%d.c1" % unit for unit in range(8)] + ["c.xcolumn.cw0", "c.xcolumn.x30.c1"]
     values = [cint / 8] * 8 + [1e-12, 2e-12]
-    listing = "".join("%s:\n    model              = C\ncapacitance   %.9e\n" % pair for pair in zip(names, values))
-    (folder / "capacitors.txt").write_text(listing)
+    nets = [("xcolumn.x", "vout", "c=")] * 8 + [("xcolumn.x", "vout", "1e-12"), ("xcolumn.xcore_xactive_gate", "vdd", "c=")]
+    shown = "".join("%s:\n    model              = C\ncapacitance   %.9e\n" % pair for pair in zip(names, values))
+    (folder / "capacitors.txt").write_text(shown)
+    listing = "".join("  %d : %s %s %s %s\n" % (line, name, *pair) for line, (name, pair) in enumerate(zip(names, nets)))
+    (folder / "listing.txt").write_text("\tFelsa column\n\n" + listing)
 
 
 def test_column_residual_and_startup(tmp_path):
@@ -158,9 +163,10 @@ def test_column_refuses(tmp_path, change):
     assert code != 0 and "residual_lsb" not in printed
 
 
-def test_column_missing_capacitance_fails(tmp_path):
+@pytest.mark.parametrize("listing", ["capacitors.txt", "listing.txt"])
+def test_column_missing_capacitance_fails(tmp_path, listing):
     write_column(tmp_path)
-    (tmp_path / "capacitors.txt").write_text("nothing here\n")
+    (tmp_path / listing).write_text("nothing here\n")
     code, _ = run_post("benches.column", tmp_path)
     assert code != 0
 

@@ -89,6 +89,40 @@ def test_unnamed_and_offset_nets():
     assert "X1 d vss vss vdd vdd inverted3 lib__inv_1" in build(design)
 
 
+def test_port_order():
+    text = spice_netlist(DESIGN, "shifter", read_library(LIBRARY), "x.json", ["d", "clk", "q", "rst_n"])
+    assert ".subckt shifter vdd vss d clk q1 q0 rst_n" in text.split("\n")
+
+
+@pytest.mark.parametrize("order", [
+    ["d", "clk", "q"],
+    ["d", "clk", "q", "rst_n", "d"],
+    ["d", "clk", "q", "rst_n", "sdo"],
+])
+def test_bad_port_order(order):
+    with pytest.raises(ValueError):
+        spice_netlist(DESIGN, "shifter", read_library(LIBRARY), "x.json", order)
+
+
+def test_open_output():
+    design = copy.deepcopy(DESIGN)
+    design["modules"]["lib__inv_1"]["ports"] = {
+        "A": {"direction": "input", "bits": [2]},
+        "Y": {"direction": "output", "bits": [3]},
+    }
+    module = design["modules"]["shifter"]
+    module["cells"]["$load"] = {"type": "lib__inv_1", "connections": {"A": [2]}}
+    module["netnames"]["open1"] = {"hide_name": 0, "bits": [7], "attributes": {}}
+    lines = build(design).split("\n")
+    assert "X1 d vss vss vdd vdd open1 lib__inv_1" in lines
+    assert "X4 clk vss vss vdd vdd open2 lib__inv_1" in lines
+
+    # an open input is still refused
+    module["cells"]["$load"]["connections"] = {"Y": [8]}
+    with pytest.raises(ValueError):
+        build(design)
+
+
 def broken(change):
     design = copy.deepcopy(DESIGN)
     change(design["modules"]["shifter"])
@@ -137,5 +171,8 @@ def test_command(tmp_path):
     output = tmp_path / "shifter.spice"
     main([str(tmp_path / "design.json"), "--top", "shifter", "--library", str(tmp_path / "cells.spice"), "--output", str(output)])
     assert ".subckt shifter vdd vss" in output.read_text()
+    main([str(tmp_path / "design.json"), "--top", "shifter", "--library", str(tmp_path / "cells.spice"),
+          "--output", str(output), "--ports", "q", "d", "clk", "rst_n"])
+    assert ".subckt shifter vdd vss q1 q0 d clk rst_n" in output.read_text()
     with pytest.raises(SystemExit):
         main([str(tmp_path / "design.json"), "--top", "other", "--library", str(tmp_path / "cells.spice"), "--output", str(output)])

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from felsa.ngspice_output import kit_capacitors, printed, read_printed, read_shown, read_table
+from felsa.ngspice_output import kit_capacitors, printed, read_listing, read_printed, read_shown, read_table
 
 TABLE = """ frequency       v(b)            v(b)            i(v1)           i(v1)
  1.00000000e+03  9.99960523e-01 -6.28293727e-03 -3.94768591e-08 -6.28293727e-06
@@ -97,20 +97,59 @@ capacitance                 7e-13
 """
 
 
+# an expanded listing of the same capacitors: two Cint units of an extracted
+# CTIA, one of the core's compensation units, a wire capacitor between x and
+# vout, a plain schematic capacitor named c1 and a nested kit unit on x alone
+LISTED = """\tFelsa column
+
+     1 : felsa column
+  7770 : c.xcolumn.xctia.cw5 xcolumn.x vout 2e-15
+  4054 : c.xcolumn.xctia.x3.c1 xcolumn.x vout c=    1.250000000000000e-12
+  4054 : c.xcolumn.xctia.x12.c1 vout xcolumn.x c=    1.200000000000000e-12
+  4054 : c.xcolumn.xcore.x29.c1 xcolumn.xcore.xactive_gate vdd c=    1.800000000000000e-12
+    12 : c.xcolumn.xctia.xcint1.xinner.c1 xcolumn.x 0 c=    7.000000000000000e-13
+    14 : c.xcolumn.xwire.c1 xcolumn.x vout 3e-15
+    20 : r1 in vout 1k
+"""
+
+
 def test_shown_capacitors(tmp_path):
     path = tmp_path / "capacitors.txt"
     path.write_text(SHOWN)
     values = read_shown(path, "capacitance")
     assert values["c.xcolumn.xctia.cw5"] == pytest.approx(2e-15)
     assert values["c.xcolumn.xcore.x29.c1"] == pytest.approx(1.8e-12)
-    total, count = kit_capacitors(values, "xcolumn.xctia")
+
+
+def test_kit_capacitors_between_nets(tmp_path):
+    shown, listing = tmp_path / "capacitors.txt", tmp_path / "listing.txt"
+    shown.write_text(SHOWN)
+    listing.write_text(LISTED)
+    values, listed = read_shown(shown, "capacitance"), read_listing(listing)
+    assert listed["c.xcolumn.xctia.x12.c1"] == ("vout", "xcolumn.x", "c=")
+    assert "r1" not in listed
+    total, count = kit_capacitors(values, listed, ("xcolumn.x", "vout"))
     assert count == 2
     assert total == pytest.approx(2.45e-12)
 
 
-def test_kit_capacitors_absent():
+def test_kit_capacitors_absent_or_unvalued(tmp_path):
+    listing = tmp_path / "listing.txt"
+    listing.write_text(LISTED)
+    listed = read_listing(listing)
     with pytest.raises(ValueError):
-        kit_capacitors({"c.xcolumn.xctia.cw5": 2e-15}, "xcolumn.xctia")
+        kit_capacitors({"c.xcolumn.xctia.cw5": 2e-15}, listed, ("xcolumn.x", "vdd"))
+    with pytest.raises(ValueError):
+        kit_capacitors({"c.xcolumn.xctia.x3.c1": 1.25e-12}, listed, ("xcolumn.x", "vout"))
+
+
+@pytest.mark.parametrize("text", ["", "     1 : felsa column\n  20 : r1 in vout 1k\n",
+                                  "  14 : c.xcolumn.xwire.c1 xcolumn.x\n"])
+def test_listing_garbled(tmp_path, text):
+    path = tmp_path / "listing.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_listing(path)
 
 
 @pytest.mark.parametrize("text", [

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -20,6 +21,9 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--hide", nargs="*", default=[],
                         help="more layers to leave out, by name (met3, capm)")
+    parser.add_argument("--turn", action="store_true",
+                        help="turn the cell a quarter, its bottom edge to the left, for a tall block")
+    parser.add_argument("--size", type=int, default=SIZE, help="pixels along the longer side")
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
@@ -34,17 +38,27 @@ def main():
     cell = layout.cell(args.cell)
     if cell is None:
         sys.exit("layout_plot: %s has no cell %s" % (args.gds, args.cell))
-    box = cell.dbbox()
-    if box.empty():
+    if cell.dbbox().empty():
         sys.exit("layout_plot: cell %s is empty" % args.cell)
+    gds, name = args.gds, args.cell
+
+    # a turned copy, written beside the picture and removed after
+    if args.turn:
+        turned = layout.create_cell(args.cell + "_turned")
+        turned.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R270)))
+        handle, gds = tempfile.mkstemp(suffix=".gds", dir=os.path.dirname(os.path.abspath(args.png)))
+        os.close(handle)
+        layout.write(gds)
+        cell, name = turned, turned.name
+    box = cell.dbbox()
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds, True)
+    view.load_layout(gds, True)
     view.load_layer_props(layers)
-    view.active_cellview().cell_name = args.cell
+    view.active_cellview().cell_name = name
     view.max_hier()
 
     # text and marker layers clutter a small picture
@@ -54,10 +68,14 @@ def main():
             node.visible = False
 
     # the longer side takes the picture's full size, so a tall block stays small
-    scale = SIZE / max(box.width(), box.height())
+    scale = args.size / max(box.width(), box.height())
     width, height = int(box.width() * scale) + 1, int(box.height() * scale) + 1
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(args.png, width, height)
+    try:
+        view.save_image(args.png, width, height)
+    finally:
+        if args.turn:
+            os.remove(gds)
     print("layout_plot: %s, %.1f um x %.1f um = %.0f um2" % (
         args.png, box.width(), box.height(), box.width() * box.height()))
 

@@ -41,7 +41,7 @@ flow.
 
 | Block          | File                        | Content                                                    |
 |----------------|-----------------------------|------------------------------------------------------------|
-| bias OTA       | cells/bias_ota.spice        | 5-transistor OTA, nfet input pair, pfet_01v8_lvt loads, 7.3 pF |
+| bias OTA       | cells/bias_ota.spice        | 5-transistor OTA, 7.3 pF, slew boost idle near balance     |
 | bias loop      | cells/bias_loop.spice       | OTA and pfet_01v8_lvt pass device of W/L 1,000             |
 | blind mirror   | cells/blind_mirror.spice    | low-voltage cascode, 100-unit input, 92-unit output        |
 | trim DAC       | cells/trim_dac.spice        | 1, 2, 4 and 8-unit legs steered to x or dumped to vdd      |
@@ -50,29 +50,34 @@ flow.
 | CTIA OTA       | cells/ctia_ota.spice        | folded cascode, nfet_01v8_lvt input pair                   |
 | CTIA           | cells/ctia.spice            | OTA, Cint of 8 cap_mim_m3_1 units, lvt reset switch        |
 | trim register  | rtl/trim_register.sv        | shift register, code latch, falling-edge trim_sdo stage    |
-| column         | cells/felsa_column.spice    | top level; the register is its last instance               |
-| core layout    | layout/skim_core.tcl        | Magic script of the skimming core, 162 um x 74 um          |
+| column         | cells/felsa_column.spice    | top level; the routed register is its last instance        |
+| core layout    | layout/skim_core.tcl        | Magic script of the skimming core, 34 um x 350 um          |
 | CTIA layout    | layout/ctia.tcl             | Magic script of the CTIA, 34 um x 174 um                   |
 | bias layout    | layout/bias_gen.tcl         | Magic script of the bias generator, 33 um x 15 um          |
-| drawing        | layout/draw.tcl             | drawing procedures shared by the CTIA and bias scripts     |
-| register flow  | flow/run.sh                 | stock OpenROAD flow, slow and fast Liberty, 5 % derate     |
+| column layout  | layout/felsa_column.tcl     | the blocks and the routed register stacked, 34 um x 577 um |
+| drawing        | layout/draw.tcl             | drawing procedures shared by the block scripts             |
+| register flow  | flow/run.sh                 | stock OpenROAD flow, 34 um die, two Liberty corners, 5 % derate |
 | model          | felsa/model.py              | error-and-noise model; tools/trim.py trims 640 columns     |
 
 Three blocks are drawn, each by one Magic script from the kit's device
-generators. The skimming core holds the 207 mirror and trim units in one
-common-centroid array with a ring of dummies and four tap columns, the
-cascodes, switches and inverters beside it, both bias loops to its right
-(interdigitated input pairs and loads, each pass device in its own well), and
-the eight compensation capacitors over the array. The CTIA is one column of
-eight Cint units, 34 um wide, with the folded-cascode OTA, the reset switch
-and its drivers under them, every matched group interdigitated, and all but
-the mirror sinks between dummies. The bias generator holds its reference and copies in matched rows of
-equal units between dummies. Every bench simulates the extracted netlists of
-all three, and each drawn block has a LEF abstract written from its layout.
-The trim register is placed and routed by the flow, and the column is not yet
-assembled from the drawn blocks.
+generators, and a fourth script stacks them with the routed trim register
+into the whole column, 34 um wide, so that a 640-column array at a 17 um
+pitch read out from both ends can place it. The skimming core holds the 207
+mirror and trim units in one tall common-centroid array with dummies on
+every side, the cascodes, switches and inverters below it, both bias loops
+above it (interdigitated input pairs and loads, each pass device in its own
+well), and the eight compensation capacitors over the array. The CTIA is one
+column of eight Cint units with the folded-cascode OTA, the reset switch and
+its drivers under them, every matched group interdigitated, and all but the
+mirror sinks between dummies. The bias generator holds its reference and
+copies in matched rows of equal units between dummies. Every bench simulates
+the extracted netlists of all three, each drawn block and the column have a
+LEF abstract written from their layout, and the column bench also runs on
+the extraction of the whole column, register included.
 
-![Skimming core layout, capacitors shown](doc/plots/layout.png)
+![Column layout, bottom to the left: register, bias generator, CTIA, skimming core](doc/plots/layout_column.png)
+
+![Skimming core layout, bottom to the left, capacitors shown](doc/plots/layout.png)
 
 ## 2. Results
 
