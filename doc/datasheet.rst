@@ -76,7 +76,7 @@ The blocks are listed below with their sources.
    * - bias loop (two)
      - cells/bias_loop.spice, cells/bias_ota.spice
      - five-transistor OTA with pfet_01v8_lvt loads, 7.3 pF of
-       compensation and an up-slew boost, pfet_01v8_lvt pass device of W/L
+       compensation and a slew boost, pfet_01v8_lvt pass device of W/L
        1,000
    * - blind mirror
      - cells/blind_mirror.spice
@@ -98,10 +98,11 @@ The blocks are listed below with their sources.
    * - trim register
      - rtl/trim_register.sv
      - shift register, code latch and falling-edge output stage, synthesized
-       to sky130_fd_sc_hd
+       to sky130_fd_sc_hd and routed in a 34 um die
    * - column
-     - cells/felsa_column.spice
-     - top level; the register is its last instance
+     - cells/felsa_column.spice, layout/felsa_column.tcl
+     - top level, drawn as a stack of the blocks; the routed register is
+       its last instance
 
 3. Pins
 =======
@@ -184,6 +185,9 @@ are bench models of R(T) = 290 kOhm exp(-0.023 (T - 27 C)), which gives
      - 3 pF on bol_act, 0.5 pF on bol_blind
    * - vout
      - 1 pF
+   * - bad rows, recovery bench
+     - each line switched to 1 GOhm (open) for 30 us and back, then to
+       1 kOhm (shorted) for 30 us and back, with the CTIA in reset
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff
 (1.98 V, 80 C, low R and C). Rows with a temperature list run at each of those
@@ -195,20 +199,20 @@ fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd.
 ==================
 
 The table below is the specification table of ``signoff run
-signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit bd34785.
+signoff/felsa.toml`` in CI on a clean clone on 2026-12-21, at commit a3430bd.
 Every bench simulated the skimming core, the CTIA and the bias generator from
 their extracted layouts, and the benches of the whole column also the trim
-register, from its synthesized netlist of the kit's cells at transistor
-level. signoff's own table calls the rows that hold the register "on the
-schematic", because the register has no layout of its own. The wire from the
-core to the CTIA is still an estimated 50 fF. The model row compares the model with
-the transistor trim on 4 fixed-seed samples at each corner. The logic rows
-come from the synthesized register in Icarus, and the flow rows from the
-routed register. The run ended in SIGNOFF PASS with all four planted faults
-caught, and every row is met except the stretch noise row, which gates
-nothing. The last five rows are the project's own: the one-code step that
-proves the CTIA's gain, and the trim DAC under 20 fixed-seed mismatch samples
-at -20 C.
+register, from its routed netlist of the kit's cells at transistor level.
+signoff's own table calls the rows that hold the register "on the schematic",
+because in this configuration the register has no layout of its own. The
+model row compares the model with the transistor trim on 4 fixed-seed
+samples at each corner. The logic rows come from the synthesized register in
+Icarus, and the flow rows from the routed register. The run ended in SIGNOFF
+PASS with all four planted faults caught, and every row is met except the
+stretch noise row, which gates nothing. The last six rows are the project's
+own: the one-code step that proves the CTIA's gain, the bias loops' recovery
+after a bad row, and the trim DAC under 20 fixed-seed mismatch samples at
+-20 C.
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +232,19 @@ at -20 C.
      - extracted blocks
    * - Residual at nominal code, matched bolometers, mean and 3 sigma
      - at least -2, at most 2
-     - 1.5997
+     - 1.4813
      - %
      - ss vdd=1.98, 3sigma of 40 samples
      - extracted blocks
    * - Trim DAC LSB, share of the blind current
      - at least 0.9, at most 1.1
-     - 1.0005
+     - 1.0004
      - %
      - ff temp=-20
      - extracted blocks
    * - Trim DAC DNL, largest magnitude
      - at most 0.3
-     - 0.0006413
+     - 0.0006429
      - LSB
      - ss temp=-20
      - extracted blocks
@@ -252,57 +256,57 @@ at -20 C.
      - extracted blocks
    * - Active bolometer bias loop phase margin
      - at least 55
-     - 64.06
+     - 63.9
      - deg
      - ff temp=-20
      - extracted blocks
    * - Blind bolometer bias loop phase margin
      - at least 55
-     - 74.77
+     - 74.49
      - deg
      - ff temp=-20
      - extracted blocks
    * - CTIA phase margin, worse of reset and integrate
      - at least 55
-     - 68.12
+     - 68.08
      - deg
      - ff temp=-20
      - extracted blocks
    * - Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp
      - at most 50
-     - 17.49
+     - 16.14
      - us
      - ss
      - extracted blocks and register
    * - Whole column in transient, offset bolometer at its trim code
      - at least -1, at most 1
-     - -0.05466
+     - -0.05083
      - LSB
      - ff
      - extracted blocks and register
    * - Production trim sequence in transient through the trim register
      - at least -1, at most 1
-     - -0.3318
+     - -0.3281
      - LSB
      - tt
      - extracted blocks and register
    * - CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us
      - at most 0.5
-     - 0.1357
+     - 0.1358
      - %
      - ss
      - extracted blocks
    * - Supply current including both bolometers
      - at most 120
-     - 31.265
+     - 37.523
      - uA
      - tt
      - extracted blocks and register
    * - Model against transistors, post-trim residual, share of blind current
      - at most 0.2
-     - 0.0096
+     - 0.0271
      - %
-     - ss sample 1
+     - tt sample 4
      - model against extracted blocks
    * - Trim register against its reference model, mismatches
      - at most 0
@@ -318,51 +322,57 @@ at -20 C.
      - gate-level netlist in Icarus
    * - Worst setup slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - 478.31
+     - 478.17
      - ns
-     - one run
+     - tt
      - routed register, OpenROAD
    * - Worst hold slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - 0.2569
+     - 0.2639
      - ns
-     - one run
+     - tt
      - routed register, OpenROAD
    * - Routing and DRC violations of the routed trim register
      - at most 0
      - 0
      -
-     - one run
+     - tt
      - routed register, OpenROAD
    * - Input-referred current noise over 10 kHz, estimate from .noise
      - at most 80
-     - 524.99
+     - 524.98
      - pA
      - ff
      - extracted blocks, stretch, missed
    * - Whole column, one-code step against 0.01 i_b t / Cint
      - at least 0.7, at most 1.4
-     - 0.9497
+     - 0.9496
      -
      - ff
      - extracted blocks and register
    * - Production trim sequence, step from the kept code toward vcm
      - at least 0.7, at most 1.4
-     - 0.9552
+     - 0.9551
      -
      - tt
      - extracted blocks and register
+   * - Both bias loops 5 us after an open or a shorted row, worst bias error
+     - at least -2.5, at most 2.5
+     - 0.5202
+     - mV
+     - ff
+     - extracted blocks
    * - Trim DAC LSB under mismatch, every sample
      - at least 0.9, at most 1.1
-     - 0.98073
+     - 0.98305
      - %
-     - ss temp=-20 sample 14
+     - ss temp=-20 sample 16
      - extracted blocks
    * - Trim DAC DNL under mismatch, every sample
      - at most 0.3
-     - 0.2423
+     - 0.2489
      - LSB
-     - ff temp=-20 sample 3
+     - ff temp=-20 sample 16
      - extracted blocks
    * - Trim DAC monotonic under mismatch, every sample (1 = yes)
      - at least 1
@@ -372,14 +382,15 @@ at -20 C.
      - extracted blocks
 
 On the model row the model kept the same code as the transistor search on all
-12 samples, and its largest disagreement, 0.0096 % of i_b, lies at -20 C. The
-model bench's parameters on those samples were a mirror ratio of 0.921 to
-0.926, leg weights within 0.15 units of 1, 2, 4 and 8, loop offsets of 0.23
-to 1.76 mV with drifts of 1.9 to 2.7 uV/K, and Cint of 10.47 pF at tt,
-11.71 pF at ss and 9.30 pF at ff. Cint is read by AC in the integrating
-phase, so it holds the 450 fF that the CTIA's extraction adds between x and
-vout (design failures record, section 6.7). The one-code step rows divide by
-the kit units alone and read about 0.955 for that reason.
+12 samples, and its largest disagreement, 0.0271 % of i_b, lies at 80 C (ff,
+sample 4). The model bench's parameters on those samples were a mirror ratio
+of 0.916 to 0.923, leg weights within 0.10 units of 1, 2, 4 and 8, loop
+offsets of 0.06 to 1.80 mV in magnitude with drifts of 1.7 to 2.8 uV/K, and
+Cint of 10.48 pF at tt, 11.72 pF at ss and 9.31 pF at ff. Cint is read by AC
+in the integrating phase, so it holds the 450 fF that the CTIA's extraction
+adds between x and vout (design failures record, section 6.7). The one-code
+step rows divide by the kit units alone and read about 0.955 for that
+reason.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. It integrates from 10 Hz, above the resonance of the bench's
@@ -396,17 +407,17 @@ run on the first sample of each corner in the same CI run.
      - ss, pA
      - ff, pA
    * - mirror and trim legs
-     - 189.2
-     - 93.1
-     - 440.4
+     - 188.8
+     - 92.8
+     - 439.6
    * - active loop
-     - 56.0
-     - 17.8
-     - 204.2
-   * - blind loop
-     - 56.4
+     - 56.2
      - 17.9
-     - 205.6
+     - 204.8
+   * - blind loop
+     - 56.3
+     - 17.9
+     - 205.3
    * - CTIA
      - 2.8
      - 2.9
@@ -414,15 +425,15 @@ run on the first sample of each corner in the same CI run.
    * - bias generator
      - 0.7
      - 0.5
-     - 2.0
+     - 2.7
    * - bench sources
      - 0.6
      - 0.6
      - 0.6
    * - total, model bench
-     - 205.3
-     - 96.5
-     - 527.2
+     - 204.9
+     - 96.2
+     - 526.7
    * - total, noise bench
      - 204.1
      - 95.9
@@ -434,18 +445,21 @@ run on the first sample of each corner in the same CI run.
 
 Each drawn block is signed off in its own configuration in the same CI run,
 ``signoff run signoff/skim_core.toml``, ``signoff/ctia.toml`` and
-``signoff/bias_gen.toml``, and all three ended in SIGNOFF PASS. In each, the
-block is simulated from its extraction and the column's other blocks from
-their schematics, as its source and load. Magic's full rules and the kit's
-KLayout deck found no error in any of them (antenna and density rules are not
-run), netgen matched each to its schematic with the dummies dropped as
-shorted devices, and signoff's LEF check passed on each abstract. The table
-below gives their rows and goals. The bias generator's two rows are the
-project's own. Its loads' currents are held within 10 % of their design
-values (1 uA in each loop's tail, 8 uA in the CTIA's tail and 10 uA in each
-folding source, for 1 uA of ibias), and every current source that its lines
-set keeps at least 0.1 V of drain-source voltage, about four thermal
-voltages.
+``signoff/bias_gen.toml``, and the whole column in
+``signoff/felsa_column.toml``, and all four ended in SIGNOFF PASS. In each
+block's run the block is simulated from its extraction and the column's
+other blocks from their schematics, as its source and load, and in the
+column's run the column bench simulates the extraction of the whole column,
+the routed register included. Magic's full rules and the kit's KLayout deck
+found no error in any of them (antenna and density rules are not run),
+netgen matched each to its schematic with the dummies dropped as shorted
+devices (811 devices and 14 ports for the column), and signoff's LEF check
+passed on each abstract. The table below gives their rows and goals. The
+bias generator's two rows are the project's own. Its loads' currents are
+held within 10 % of their design values (1 uA in each loop's tail, 8 uA in
+the CTIA's tail and 10 uA in each folding source, for 1 uA of ibias), and
+every current source that its lines set keeps at least 0.1 V of drain-source
+voltage, about four thermal voltages.
 
 .. list-table::
    :header-rows: 1
@@ -457,15 +471,15 @@ voltages.
      - Where
    * - Worse phase margin of the two bias loops, core alone
      - at least 55 deg
-     - 64.05 deg
+     - 63.9 deg
      - ff, -20 C
    * - Area, skim_core.area_um2
      - at most 12,000 um2
-     - 11,938 um2
+     - 11,900 um2
      -
    * - CTIA phase margin, worse of reset and integrate, CTIA alone
      - at least 55 deg
-     - 67.07 deg
+     - 66.61 deg
      - ff, -20 C
    * - Area, ctia.area_um2
      - at most 6,800 um2
@@ -479,11 +493,20 @@ voltages.
      - at least 100 mV
      - 130.6 mV
      - ss, a CTIA mirror sink
+   * - Whole drawn column in transient, offset bolometer at its trim code
+     - within 1 LSB
+     - -0.04183 LSB
+     - tt
+   * - Area, felsa_column.area_um2
+     - at most 19,605 um2
+     - 19,604 um2
+     -
 
 Each configuration's planted layout fault was caught by its LVS in the same
 run: a trim leg wired to the wrong drain track in the core
-(leg_one_on_leg_zero) and a Cint unit whose top plate is left off x in the
-CTIA (cint_unit_off_x).
+(leg_one_on_leg_zero), a Cint unit whose top plate is left off x in the
+CTIA (cint_unit_off_x), and the x wire of the column started above the
+CTIA's edge, which leaves the CTIA's x off the core's (x_wire_off_ctia).
 
 6. Curves
 =========
@@ -606,8 +629,9 @@ and the transistor-level register check assume and measure.
      - rising edge
      - rtl/trim_register.sv
    * - trim_sdo launched after the falling edge, tt
-     - 0.96 ns
-     - transistor-level register check (make register-check)
+     - 1.45 ns
+     - transistor-level check of the routed register (make register-check
+       at a3430bd)
    * - hold margin of trim_sdo at the next column
      - half a period less the skew
      - logic bench, 5 ns skew against 1 ns clock-to-output
@@ -615,14 +639,14 @@ and the transistor-level register check assume and measure.
      - asynchronous
      - released with trim_clk low; recovery timed, removal not
    * - worst setup slack, slow and fast Liberty, 5 % derate
-     - 478.31 ns
+     - 478.17 ns
      - flow bench in CI
    * - worst hold slack, slow and fast Liberty, 5 % derate
-     - 0.257 ns
+     - 0.264 ns
      - flow bench in CI
    * - routed layout
-     - 60 um by 60 um
-     - 509 um2 of cells, 21 % of the core (flow bench in CI)
+     - 34 um by 24.48 um
+     - 464 um2 of cells, 80 % of the core (flow bench in CI)
 
 A chain of 640 columns takes 2,560 clock periods, 2.56 ms, to load a new set
 of codes.

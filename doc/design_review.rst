@@ -898,18 +898,43 @@ shared drawing procedures (the same GDS geometry and extracted netlist) and
 the bias generator's post script gained its tests, took 13.8 minutes (827 s),
 and its four specification tables equal those of bd34785 line for line.
 
+Once the core was redrawn 34 um wide with the bias loops' slew boost, the
+register routed in a 34 um die and the whole column stacked, a clean-clone
+CI run at a3430bd took 12.1 minutes (725 s), with one configuration more,
+signoff/felsa_column.toml. The column's specification phase took 6.7
+minutes and 49.9 core-minutes (dac 16.5, trim 8.1, model 8.0, residual 3.5,
+sequence 3.2, column 2.8, recovery 2.2, ctia_linearity 1.3, supply 1.2,
+flow 1.0, ctia_stability 1.0, loops 0.9, noise 0.3), and its fault phase 1.9
+minutes. The whole column's own run took 1.0 minute of specification (the
+column bench on the whole extraction, 0.8 core-minutes) and 0.2 minutes for
+its layout fault. The specification phase took less than at bd34785 although
+the core has 712 extracted devices against 640 and a bench was added; this
+run was not repeated, so how much of that is the machine is not known. The
+fault figures: the dead CTIA gives column_step from -8.1e-5 to 2.0e-4, the
+half-drawn MSB dac_dnl from 5.063 to 5.072 LSB, the ninety-unit mirror
+output residual_before_trim up to 5.40 % (ss, 1.98 V, 3 sigma of 40
+samples), the register that shifts on the load edge 8,454 logic_bench
+failures, and the three layout faults of the drawn blocks and the column
+(leg_one_on_leg_zero, cint_unit_off_x and x_wire_off_ctia) are caught by
+LVS. Every row's worst figure moved because the redrawn core draws every
+mismatch sample afresh (design failures record, section 1.6): the residual
+before trim reads 1.481 % against 1.600 %.
+
 8. Runs not yet made
 ====================
 
 The crossings of section 3 were run on the extracted blocks for the loops,
 dac, ctia_stability, ctia_linearity and column benches and the DAC under
-mismatch. The supply, noise, residual, trim, sequence and model benches were
-not run at the crossings. The drawn blocks' DRC left out the antenna and
-density rules, which signoff does not run on these cells, and their own
-benches ran without mismatch. The model was compared with the transistors on
-4 samples at each of tt, ss and ff in CI, and on 40 samples at ss in make
-trim only before the CTIA and the bias generator were drawn (commit
-b2ac262), and not at the crossings. The three noise attempts were run on the
-schematic only, and none was drawn. The drawn CTIA and bias generator were
-not placed beside each other or beside the core, so their abutment in the
-column is not checked yet.
+mismatch, at f6fa73e, on the core as it was drawn before it was redrawn 34 um
+wide and before the bias loops gained their slew boost. They were not run on
+the redrawn core, and neither was the recovery bench at the crossings. The
+supply, noise, residual, trim, sequence and model benches were not run at the
+crossings. The drawn blocks' DRC left out the antenna and density rules,
+which signoff does not run on these cells, and their own benches ran without
+mismatch. The model was compared with the transistors on 4 samples at each
+of tt, ss and ff in CI, and on 40 samples at ss in make trim only before the
+CTIA and the bias generator were drawn (commit b2ac262), and not at the
+crossings. The three noise attempts were run on the schematic only, and none
+was drawn. The column is stacked and checked on its own, but columns abutted
+side by side, which share the gap lines and the serial chain, are not
+checked by DRC or LVS.

@@ -147,7 +147,7 @@ and -0.96 mV with an estimated 50 fF more on x, a change that cannot move a
 settled loop by 5 mV. The loop's closed-loop time constant is about 0.9 us,
 so 0.5 us steps were too coarse. With steps of at most 0.1, 0.05 and 0.02 us
 the same case reads 0.86, 0.60 and 0.42 mV. The bench now takes steps of at
-most 20 ns over its 160 us, about 20 s a corner.
+most 20 ns over its 160 us, about 45 s a corner in CI.
 
 1.6 Trim DAC mismatch draw after the redraw
 -------------------------------------------
@@ -156,15 +156,18 @@ The mismatch draw of a sample follows the order of the devices in the
 extracted netlist, so every redraw of the core draws the 20 samples of the
 trim DAC rows afresh. With the first redraw at 34 um, sample 13 read a DNL of
 0.3273 LSB at ff, 0.3266 at ss and 0.3269 at tt (-20 C), over the 0.3 LSB
-bound, against 0.2423 at worst before. The final redraw reads 0.2487 at tt.
-Nothing in the circuit changed between these draws. In the first draw at tt
-the legs of 1, 2, 4 and 8 units spread by 0.029, 0.046, 0.063 and 0.072
-units (sigma) at -20 C, so the step from code 7 to 8, which sets the 8-unit
-leg against the other 7 units, has a sigma of about 0.11 LSB. A sample lies
-beyond 0.3 LSB there with a probability of about 0.6 %, so a set of 20
-samples holds one with a probability of about 12 %. Halving that would take units of twice the gate area, about 2,900 um2
-more than the core's area goal allows, or a segmented DAC, which the
-specification's binary weighting rules out.
+bound, against 0.2423 at worst before. After the loops' slew boost was drawn,
+which reordered the extraction, the worst reads 0.2489 LSB (ff, sample 16)
+in CI at a3430bd. The trim DAC and the mirror did not change between these
+draws. In the first draw at tt the legs of 1, 2, 4 and 8 units spread by
+0.029, 0.046, 0.063 and 0.072 units (sigma) at -20 C, so the step from code 7
+to 8, which sets the 8-unit leg against the other 7 units, has a sigma of
+about 0.11 LSB. A sample lies beyond 0.3 LSB there with a probability of
+about 0.6 %, so a set of 20 samples holds one with a probability of about
+12 %. Halving that sigma would take units of four times the gate area, far
+beyond the core's area goal, and a segmented DAC is ruled out by the
+specification's binary weighting. The row is met by the present draw and is
+left as it is.
 
 2. CTIA and bias generator
 ==========================
@@ -740,3 +743,41 @@ extraction counts an overlap that capm shields was not traced. The column and
 sequence benches divide by the sum of the kit units, so the step ratio on the
 extracted column reads 0.955 against 0.999 on the schematic (column bench at
 tt), and a residual is read 4.5 % low. Both rows hold by a wide margin.
+
+7. Column stack
+===============
+
+7.1 Kit cells that fail Magic's full rules
+------------------------------------------
+
+The column's DRC reads the routed register's GDS with the kit's cells in it,
+and Magic's full rules found licon.8a inside four of them (a2111oi_0,
+buf_16, clkdlybuf4s15_1 and clkdlybuf4s18_1), which the flow had picked. The
+flow now keeps them out (DONT_USE_CELLS), and the column's DRC is clean.
+
+7.2 Register pins wider than their routes
+-----------------------------------------
+
+The flow draws each pin a little past the end of its route on the pin layer
+alone. The column's first code lines met the register's pins at the route's
+end, so LVS split the four code nets in two. No check without the core
+showed it, because the code lines end at the core. The column script now
+covers the whole pin with its met2.
+
+7.3 Seven rows at the placer's density
+--------------------------------------
+
+In a die 34 um wide the register placed and routed cleanly in 7 to 14 rows
+and failed placement in 6. Below 14 rows the placer raised the target
+density of 0.40 on its own, and at 7 rows it needs 0.79, so the setting was
+raised to 0.80 and the die kept at 7 rows (24.48 um).
+
+7.4 Cint not found in the whole extraction
+------------------------------------------
+
+The column bench found Cint as the kit capacitors inside the CTIA's
+instance, xcolumn.xctia. The extraction of the whole column is flat, so no
+capacitor lay there and the post script stopped. Cint is now summed from the
+kit units between the column's x and vout, found by their nodes in an
+expanded listing (listing e), in every netlist the column bench and the
+sequence bench see: schematic, extracted blocks or the whole extraction.

@@ -82,71 +82,80 @@ the extraction of the whole column, register included.
 ## 2. Results
 
 The tables below are spec/table.md of `signoff run` on each configuration
-in signoff/, run by CI on a clean clone on 2026-12-21 at commit bd34785,
-which took 15 minutes on 8 cores. The three drawn blocks' runs each ended in
-SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, the LEF abstract
-true of the layout, the block's own rows met on its extracted netlist with
-the column's other blocks from their schematics, and each planted layout
-fault caught by LVS. The skimming core measures 11,938 um2 against a goal of
-12,000 um2, the CTIA 5,908.5 um2 against 6,800 um2 and the bias generator
-482.75 um2. The bias generator's rows are the project's own.
+in signoff/, run by CI on a clean clone on 2026-12-21 at commit a3430bd,
+which took 12 minutes on 8 cores. The three drawn blocks' runs and the whole
+column's run each ended in SIGNOFF PASS: Magic and KLayout DRC clean, LVS
+matched, the LEF abstract true of the layout, the block's own rows met on
+its extracted netlist with the column's other blocks from their schematics,
+and each planted layout fault caught by LVS. The skimming core measures
+11,900 um2 against a goal of 12,000 um2, the CTIA 5,908.5 um2 against
+6,800 um2, the bias generator 482.75 um2 and the whole column, 34 um by
+576.6 um, 19,604 um2 against 19,605 um2. The column's row runs the column
+bench on the extraction of the whole column, the routed register included.
+The bias generator's rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worse phase margin of the two bias loops, core alone | at least 55 | 64.05 | deg | ff temp=-20 | 64.05 | 80.41 | met |
+| Worse phase margin of the two bias loops, core alone | at least 55 | 63.9 | deg | ff temp=-20 | 63.9 | 80.41 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CTIA phase margin, worse of reset and integrate, CTIA alone | at least 55 | 67.07 | deg | ff temp=-20 | 67.07 | 71.66 | met |
+| CTIA phase margin, worse of reset and integrate, CTIA alone | at least 55 | 66.61 | deg | ff temp=-20 | 66.61 | 71.22 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Load currents set by the bias lines, largest departure from design | at least -10, at most 10 | 7.865 | % | ff | -5.418 | 7.865 | met |
 | Smallest drain-source voltage of the current sources that the lines set | at least 100 | 130.6 | mV | ss | 130.6 | 164.9 | met |
 
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole drawn column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.04183 | LSB | tt | -0.04183 | -0.04183 | met |
+
 In the column's run every bench simulated the extracted skimming core, CTIA
 and bias generator, and the whole-column benches also the trim register as
-its synthesized netlist of the kit's cells. signoff calls the rows that hold
-the register "on the schematic", because the register has no layout of its
-own. The model row compares the error-and-noise model with the transistor
-trim on 4 samples at each corner, the logic rows come from the synthesized
-register in Icarus, and the flow rows from the register routed by the stock
-OpenROAD flow. The run ended in SIGNOFF PASS, with all four planted faults
-caught. Every row is met but the stretch noise row, which gates nothing and
-stands in `signoff/pending` with its figures. The last five rows are the
-project's own: the one-code step that proves the CTIA's gain, and the trim
-DAC under 20 mismatch samples. The step reads about 0.955, because the
-CTIA's extraction adds 450 fF between x and vout to the Cint units that the
-step is divided by. The datasheet, doc/datasheet.rst, gives the pins, the
-bench conditions, the trim over a 640-column array, the register's timing
-and the main curves.
+its routed netlist of the kit's cells. signoff calls the rows that hold the
+register "on the schematic", because in this configuration the register has
+no layout of its own. The model row compares the error-and-noise model with
+the transistor trim on 4 samples at each corner, the logic rows come from
+the synthesized register in Icarus, and the flow rows from the register
+routed by the stock OpenROAD flow. The run ended in SIGNOFF PASS, with all
+four planted faults caught. Every row is met but the stretch noise row,
+which gates nothing and stands in `signoff/pending` with its figures. The
+last six rows are the project's own: the one-code step that proves the
+CTIA's gain, the bias loops' recovery 5 us after an open or a shorted row,
+and the trim DAC under 20 mismatch samples. The step reads about 0.955,
+because the CTIA's extraction adds 450 fF between x and vout to the Cint
+units that the step is divided by. The datasheet, doc/datasheet.rst, gives
+the pins, the bench conditions, the layout, the trim over a 640-column
+array, the register's timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Columns within 1.0 LSB at -20 C and 80 C after a 27 C trim | at least 0.95 | 1 |  | ss, mean of 40 samples | 1 | 1 | met |
-| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.5997 | % | ss vdd=1.98, 3sigma of 40 samples | -1.463 | 1.5997 | met |
-| Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0005 | % | ff temp=-20 | 1.0003 | 1.0005 | met |
-| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006413 | LSB | ss temp=-20 | 0.0001274 | 0.0006413 | met |
+| Residual at nominal code, matched bolometers, mean and 3 sigma | at least -2, at most 2 | 1.4813 | % | ss vdd=1.98, 3sigma of 40 samples | -1.3683 | 1.4813 | met |
+| Trim DAC LSB, share of the blind current | at least 0.9, at most 1.1 | 1.0004 | % | ff temp=-20 | 1.0003 | 1.0004 | met |
+| Trim DAC DNL, largest magnitude | at most 0.3 | 0.0006429 | LSB | ss temp=-20 | 0.0001617 | 0.0006429 | met |
 | Trim DAC monotonic over all 16 codes (1 = yes) | at least 1 | 1 |  | tt temp=-20 | 1 | 1 | met |
-| Active bolometer bias loop phase margin | at least 55 | 64.06 | deg | ff temp=-20 | 64.06 | 80.41 | met |
-| Blind bolometer bias loop phase margin | at least 55 | 74.77 | deg | ff temp=-20 | 74.77 | 81.29 | met |
-| CTIA phase margin, worse of reset and integrate | at least 55 | 68.12 | deg | ff temp=-20 | 68.12 | 72.13 | met |
-| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 17.49 | us | ss | 11.71 | 17.49 | met on the schematic |
-| Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05466 | LSB | ff | -0.05466 | -0.04551 | met on the schematic |
-| Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.3318 | LSB | tt | -0.3318 | -0.3318 | met |
-| CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1357 | % | ss | 0.1357 | 0.1357 | met |
-| Supply current including both bolometers | at most 120 | 31.265 | uA | tt | 31.265 | 31.265 | met on the schematic |
-| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0096 | % | ss sample 1 | 0.0003 | 0.0096 | met |
+| Active bolometer bias loop phase margin | at least 55 | 63.9 | deg | ff temp=-20 | 63.9 | 80.41 | met |
+| Blind bolometer bias loop phase margin | at least 55 | 74.49 | deg | ff temp=-20 | 74.49 | 81.27 | met |
+| CTIA phase margin, worse of reset and integrate | at least 55 | 68.08 | deg | ff temp=-20 | 68.08 | 71.88 | met |
+| Both bolometer biases within 2.5 mV of 0.5 V after a supply ramp | at most 50 | 16.14 | us | ss | 11.36 | 16.14 | met on the schematic |
+| Whole column in transient, offset bolometer at its trim code | at least -1, at most 1 | -0.05083 | LSB | ff | -0.05083 | -0.0382 | met on the schematic |
+| Production trim sequence in transient through the trim register | at least -1, at most 1 | -0.3281 | LSB | tt | -0.3281 | -0.3281 | met |
+| CTIA deviation from a straight line, 0.35 to 1.25 V, 50 us | at most 0.5 | 0.1358 | % | ss | 0.1358 | 0.1358 | met |
+| Supply current including both bolometers | at most 120 | 37.523 | uA | tt | 37.523 | 37.523 | met on the schematic |
+| Model against transistors, post-trim residual, share of blind current | at most 0.2 | 0.0271 | % | tt sample 4 | 0.0077 | 0.0271 | met |
 | Trim register against its reference model, mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 | 478.31 | ns | tt | 478.31 | 478.31 | met |
-| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.2569 | ns | tt | 0.2569 | 0.2569 | met |
+| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 | 478.17 | ns | tt | 478.17 | 478.17 | met |
+| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.2639 | ns | tt | 0.2639 | 0.2639 | met |
 | Routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.99 | pA | ff | 95.877 | 524.99 | missed (stretch) |
-| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9497 |  | ff | 0.9497 | 0.9599 | met on the schematic |
-| Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9552 |  | tt | 0.9552 | 0.9552 | met |
-| Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 0.98073 | % | ss temp=-20 sample 14 | 0.98073 | 1.0152 | met |
-| Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2423 | LSB | ff temp=-20 sample 3 | 0.05187 | 0.2423 | met |
+| Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.98 | pA | ff | 95.867 | 524.98 | missed (stretch) |
+| Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9496 |  | ff | 0.9496 | 0.9598 | met on the schematic |
+| Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9551 |  | tt | 0.9551 | 0.9551 | met |
+| Both bias loops 5 us after an open or a shorted row, worst bias error | at least -2.5, at most 2.5 | 0.5202 | mV | ff | 0.4141 | 0.5202 | met |
+| Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 0.98305 | % | ss temp=-20 sample 16 | 0.98305 | 1.014 | met |
+| Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2489 | LSB | ff temp=-20 sample 16 | 0.05318 | 0.2489 | met |
 | Trim DAC monotonic under mismatch, every sample (1 = yes) | at least 1 | 1 |  | tt temp=-20 sample 1 | 1 | 1 | met |
 
 ## 3. Quick start
@@ -182,25 +191,26 @@ bolometer) run with:
 make test
 ```
 
-`make signoff` runs the four sign-off configurations whole, as CI does, and
+`make signoff` runs the five sign-off configurations whole, as CI does, and
 `make profile` then prints, from the folders of the last run, the runs and
 core-minutes of each bench and the time of each planted fault. The CI run at
-commit bd34785 took 15 minutes on 8 cores on an otherwise idle machine, 9 of
-them in the column's specification rows (62 core-minutes) and 4 in its
-faults, and the three drawn blocks' own runs took under 2 minutes together.
-A last run at aa6c8f4 took 14 minutes and gave the same tables line for
-line. The design review record gives the profile beside those of the earlier
-runs.
+commit a3430bd took 12 minutes on 8 cores, 6.7 of them in the column's
+specification rows (50 core-minutes) and 1.9 in its faults, and the drawn
+blocks' and the whole column's own runs took about 3 minutes together. The
+design review record gives the profile beside those of the earlier runs.
 `make sequence` runs the production trim at tt in one transient through the
-register. `make layout` draws the core, the CTIA and the bias generator into
-build/layout, `make lef` writes their LEF abstracts into build/lef and fails
-if the CTIA or the bias generator is wider than the 34 um column,
-`make extract` runs their LVS match and writes the extracted netlists, `make flow` places and routes
-the trim register into build/flow, `make register-check` runs the
-transistor-level register check at tt, and `make crossings` runs the shortest
-bench of each block once at every crossing of the specified ranges and the
-trim DAC under mismatch at the skewed sections, failures included (15
-minutes on 4 jobs at commit f6fa73e).
+register. `make flow` places and routes the trim register into build/flow
+(about 1.5 minutes), and `make netlist`, which the layout and every bench
+need, runs it first, because the column takes the routed register. `make
+layout` draws the core, the CTIA, the bias generator and the whole column
+into build/layout, `make lef` writes their LEF abstracts into build/lef and
+fails if one is wider than the 34 um column, `make extract` runs their LVS
+match and writes the extracted netlists, `make register-check` runs the
+transistor-level register check at tt, and `make crossings` runs the
+shortest bench of each block once at every crossing of the specified ranges
+and the trim DAC under mismatch at the skewed sections, failures included
+(15 minutes on 4 jobs at commit f6fa73e, on the core as it was drawn before
+it was redrawn 34 um wide).
 
 ## 4. Documents
 
