@@ -130,7 +130,6 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 STACKED    := skim_core ctia bias_gen
 DRAWN      := $(STACKED) felsa_column
-NARROW     := $(DRAWN)  # every drawn block fits the 34 um column
 
 .PHONY: layout lef extract layout-plot
 
@@ -163,9 +162,9 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl cells/%.spice
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/lef/$*/$*.lef || { tail -20 build/lef/$*/magic.log; echo "lef: none written for $*"; exit 1; }
 	cp build/lef/$*/$*.lef $@
-	$(if $(filter $*,$(NARROW)),awk '$$1 == "SIZE" {seen = 1; print "lef: $* is " $$2 " um wide"; \
+	awk '$$1 == "SIZE" {seen = 1; print "lef: $* is " $$2 " um wide"; \
 	  if ($$2 > 34) {print "lef: $* is wider than the 34 um column"; exit 1}} \
-	  END {if (!seen) {print "lef: $* has no SIZE"; exit 1}}' $@ || { rm -f $@; exit 1; })
+	  END {if (!seen) {print "lef: $* has no SIZE"; exit 1}}' $@ || { rm -f $@; exit 1; }
 
 extract: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done

@@ -8,7 +8,7 @@ import numpy as np
 
 from felsa.step import fall, neighbour, step_ratio
 from felsa.transient import settling_time, slope
-from felsa.ngspice_output import kit_capacitors, read_listing, read_shown, read_table
+from felsa.ngspice_output import read_cint, read_table
 
 BIAS      = 0.5
 BAND      = 2.5e-3
@@ -21,15 +21,14 @@ SWING     = (0.35, 1.25)
 TIE       = 1e-3  # a smaller fall gives no direction to check
 NAMES     = ["v(vout)", "v(vdd)", "v(bol_act)", "v(bol_blind)", "i(v.xbol.vblind)"]
 PINS      = ["v(xcolumn.code%d)" % bit for bit in (3, 2, 1, 0)]
-FEEDBACK  = ("xcolumn.x", "vout")  # Cint's nets, in whichever netlist the column has
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    cint, units = kit_capacitors(read_shown(os.path.join(folder, "capacitors.txt"), "capacitance"),
-                                 read_listing(os.path.join(folder, "listing.txt")), FEEDBACK)
-    if not 5e-12 < cint < 20e-12:
-        raise SystemExit("column: Cint of %.3g F is not near 10 pF" % cint)
+    try:
+        cint, units = read_cint(os.path.join(folder, "capacitors.txt"), os.path.join(folder, "listing.txt"))
+    except ValueError as error:
+        raise SystemExit("column: %s" % error) from None
 
     table = read_table(os.path.join(folder, "column.txt"), NAMES + PINS)
     time = table["time"]

@@ -80,9 +80,10 @@ Xother   guard_burst at=121u
 Xcolumn  vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset trim_clk trim_sdi trim_load
 +        trim_rst_n trim_sdo vout felsa_column
 
-* Cint is summed from the CTIA's kit capacitors, whose value follows the
-* corner, so the residual is read in charge and not against a nominal 10 pF.
-* They are listed by show, because an extracted CTIA renames them, and with
+* Cint is summed from the kit capacitors between x and vout, whose value
+* follows the corner, so the residual is read in charge and not against a
+* nominal 10 pF. An extraction renames them, so they are found by their
+* nodes in the expanded listing, and their values are listed by show with
 * altshow set, which prints each name whole.
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ import numpy as np
 from felsa.deck import BenchError, compose, signoff_environment, startup
 from felsa.search import Search, residual_lsb
 from felsa.libngspice import Simulator
-from felsa.ngspice_output import kit_capacitors, read_listing, read_shown
+from felsa.ngspice_output import read_cint
 from felsa.step import neighbour, step_ratio
 from felsa.transient import slope
 
@@ -227,12 +227,9 @@ def main():
     simulator.command("show c : capacitance > %s" % shown)
     simulator.command("listing e > %s" % listing)
     try:
-        cint, units = kit_capacitors(read_shown(shown, "capacitance"), read_listing(listing),
-                                     ("xcolumn.x", "vout"))
+        cint, units = read_cint(shown, listing)
     except ValueError as error:
         raise BenchError("no Cint: %s" % error) from error
-    if not 5e-12 < cint < 20e-12:
-        raise BenchError("Cint of %.3g F is not near 10 pF" % cint)
 
     # A flat or scaled vout must print a failing step ratio before the
     # residual's guards can stop the bench, because a planted fault that

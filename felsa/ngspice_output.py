@@ -151,3 +151,19 @@ def kit_capacitors(capacitances, listed, ends):
     if not units:
         raise ValueError("no kit capacitor lies between %s and %s" % tuple(ends))
     return sum(units), len(units)
+
+
+# Cint's nets in every netlist of the column: schematic, extracted blocks or
+# the whole extraction
+CINT_NETS = ("xcolumn.x", "vout")
+CINT_RANGE = (5e-12, 20e-12)
+
+
+def read_cint(shown, listing):
+    """Cint at the run's corner and its count of kit units, from the
+    `show c : capacitance` listing and the expanded listing of a column
+    bench. A sum far from 10 pF fails."""
+    cint, units = kit_capacitors(read_shown(shown, "capacitance"), read_listing(listing), CINT_NETS)
+    if not CINT_RANGE[0] < cint < CINT_RANGE[1]:
+        raise ValueError("Cint of %.3g F is not near 10 pF" % cint)
+    return cint, units

@@ -154,6 +154,15 @@ proc bridge {x y side} {
         [expr {$x + $side * 1.3}] [expr {$y + 0.115}]
 }
 
+# contacts on a met2 track, down or up to their bus in a band
+proc drop {x ys bus} {
+    foreach y $ys {
+        draw::via1 $x $y h
+    }
+    track $x [concat $ys $bus]
+    draw::via1 $x $bus h
+}
+
 # met2 down to a tap row on li
 proc tap_via {x y} {
     draw::mcon $x $y
@@ -244,13 +253,7 @@ proc mirror_array {} {
 
         # drains down to band 1
         foreach unit [array names drains] {
-            set tx [expr {$x + $::slot($unit)}]
-            set bus [band1_y $::unit_net($unit)]
-            foreach cy $drains($unit) {
-                draw::via1 $tx $cy h
-            }
-            track $tx [concat $drains($unit) $bus]
-            draw::via1 $tx $bus h
+            drop [expr {$x + $::slot($unit)}] $drains($unit) [band1_y $::unit_net($unit)]
         }
     }
     return $top
@@ -333,22 +336,10 @@ proc cascode_array {} {
 
         # sources up to band 1, drains down to band 2
         foreach unit [array names up] {
-            set tx [expr {$x + $::cascode_slot(s$unit)}]
-            set bus [band1_y $::unit_net($unit)]
-            foreach cy $up($unit) {
-                draw::via1 $tx $cy h
-            }
-            track $tx [concat $up($unit) $bus]
-            draw::via1 $tx $bus h
+            drop [expr {$x + $::cascode_slot(s$unit)}] $up($unit) [band1_y $::unit_net($unit)]
         }
         foreach unit [array names down] {
-            set tx [expr {$x + $::cascode_slot(d$unit)}]
-            set bus [band2_y $::drain_net($unit)]
-            foreach cy $down($unit) {
-                draw::via1 $tx $cy h
-            }
-            track $tx [concat $down($unit) $bus]
-            draw::via1 $tx $bus h
+            drop [expr {$x + $::cascode_slot(d$unit)}] $down($unit) [band2_y $::drain_net($unit)]
         }
     }
 }
@@ -401,9 +392,7 @@ proc trim_slice {bit x high} {
     # x and the leg up to band 2
     foreach dx {-0.25 0.25} cy [list [expr {$switch_y + 1.725}] [expr {$switch_y + 0.935}]] \
             net [list x leg$bit] {
-        draw::via1 [expr {$x + $dx}] $cy h
-        track [expr {$x + $dx}] [list $cy [band2_y $net]]
-        draw::via1 [expr {$x + $dx}] [band2_y $net] h
+        drop [expr {$x + $dx}] [list $cy] [band2_y $net]
     }
 }
 

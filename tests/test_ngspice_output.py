@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from felsa.ngspice_output import kit_capacitors, printed, read_listing, read_printed, read_shown, read_table
+from felsa.ngspice_output import kit_capacitors, printed, read_cint, read_listing, read_printed, read_shown, read_table
 
 TABLE = """ frequency       v(b)            v(b)            i(v1)           i(v1)
  1.00000000e+03  9.99960523e-01 -6.28293727e-03 -3.94768591e-08 -6.28293727e-06
@@ -141,6 +141,23 @@ def test_kit_capacitors_absent_or_unvalued(tmp_path):
         kit_capacitors({"c.xcolumn.xctia.cw5": 2e-15}, listed, ("xcolumn.x", "vdd"))
     with pytest.raises(ValueError):
         kit_capacitors({"c.xcolumn.xctia.x3.c1": 1.25e-12}, listed, ("xcolumn.x", "vout"))
+
+
+def test_cint_of_the_column(tmp_path):
+    shown, listing = tmp_path / "capacitors.txt", tmp_path / "listing.txt"
+    listing.write_text(LISTED)
+    shown.write_text(SHOWN.replace("1.25e-12", "5.25e-12").replace("1.2e-12", "5.2e-12"))
+    cint, units = read_cint(shown, listing)
+    assert units == 2 and cint == pytest.approx(10.45e-12)
+
+
+def test_cint_far_from_10_pf_fails(tmp_path):
+    # the two units of SHOWN make 2.45 pF
+    shown, listing = tmp_path / "capacitors.txt", tmp_path / "listing.txt"
+    shown.write_text(SHOWN)
+    listing.write_text(LISTED)
+    with pytest.raises(ValueError):
+        read_cint(shown, listing)
 
 
 @pytest.mark.parametrize("text", ["", "     1 : felsa column\n  20 : r1 in vout 1k\n",
