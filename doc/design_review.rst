@@ -919,6 +919,11 @@ failures, and the three layout faults of the drawn blocks and the column
 LVS. Every row's worst figure moved because the redrawn core draws every
 mismatch sample afresh (design failures record, section 1.6): the residual
 before trim reads 1.481 % against 1.600 %.
+A last clean-clone CI run at 6cedac7, after the Cint lookup of the column
+and sequence benches was gathered into one helper and the core's drain and
+source tracks into one drawing procedure (the core's GDS equal by XOR), took
+13.6 minutes (817 s), and its five specification tables equal those of
+a3430bd line for line.
 
 8. Runs not yet made
 ====================

@@ -196,8 +196,9 @@ make test
 core-minutes of each bench and the time of each planted fault. The CI run at
 commit a3430bd took 12 minutes on 8 cores, 6.7 of them in the column's
 specification rows (50 core-minutes) and 1.9 in its faults, and the drawn
-blocks' and the whole column's own runs took about 3 minutes together. The
-design review record gives the profile beside those of the earlier runs.
+blocks' and the whole column's own runs took about 3 minutes together. A
+last run at 6cedac7 took 14 minutes and gave the same tables line for line.
+The design review record gives the profile beside those of the earlier runs.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make flow` places and routes the trim register into build/flow
 (about 1.5 minutes), and `make netlist`, which the layout and every bench
