@@ -19,6 +19,9 @@ LOOPS = ("act", "blind")
 # the return to a good row must move the bias by at least this much, in V
 DISTURBED = 0.05
 
+# band of the recovery row, in mV
+BAND = 2.5
+
 
 def bias_errors(table):
     """Bias of each loop AFTER the return to a good row less its settled
@@ -39,6 +42,26 @@ def bias_errors(table):
     return errors
 
 
+def settling(table):
+    """By (row, loop): the error of largest magnitude from AFTER to the end
+    of the row, in mV, and the time after the return from which the error
+    stays within BAND, in us."""
+    time = table["time"]
+    found = {}
+    for row, (switch, end) in ROWS.items():
+        span = (time >= switch) & (time <= end)
+        for loop in LOOPS:
+            bias = table["bias_%s" % loop]
+            error = 1e3 * (bias[span] - np.interp(end, time, bias))
+            late = time[span] >= switch + AFTER
+            peak = error[late][np.abs(error[late]).argmax()]
+            outside = np.nonzero(np.abs(error) > BAND)[0]
+            last = min(outside[-1] + 1, error.size - 1) if outside.size else 0
+            within = time[span][last] - switch
+            found[row, loop] = peak, 1e6 * within
+    return found
+
+
 def worst(errors):
     """The error of largest magnitude and its (row, loop)."""
     key = max(errors, key=lambda name: abs(errors[name]))
@@ -51,6 +74,9 @@ def main():
     errors = bias_errors(table)
     for (row, loop), error in errors.items():
         print("%s_%s_error_mv = %.4g" % (row, loop, error))
+    for (row, loop), (peak, within) in settling(table).items():
+        print("%s_%s_worst_after_mv = %.4g" % (row, loop, peak))
+        print("%s_%s_within_us = %.4g" % (row, loop, within))
     error, _ = worst(errors)
     print("bias_error_mv = %.4g" % error)
 

@@ -21,12 +21,17 @@ Xcolumn vdd 0 bol_act bol_blind vbias vcm ibias ctia_reset x x code3 code2 code1
 * from 70 to 100 us, a shorted row (1 kOhm) from 100 to 130 us and a good row
 * to the end. Each row is a bench switch from vdd into the line. The good
 * rows are one bolometer, so the settled bias is the same in every good row.
+* The line capacitances are the column lines themselves and stay on bol_act
+* and bol_blind whatever row is selected.
 .model row_switch sw (vt=0.5 vh=0 ron=1 roff=1e13)
 Vgood    good  0 pwl(0 1 40u 1 40.001u 0 70u 0 70.001u 1 100u 1 100.001u 0 130u 0 130.001u 1)
 Vopen    open  0 pwl(0 0 40u 0 40.001u 1 70u 1 70.001u 0)
 Vshort   short 0 pwl(0 0 100u 0 100.001u 1 130u 1 130.001u 0)
 
-Xgood    vdd good_act good_blind felsa_bolometers ratio=1 noisy=0
+Cline    bol_act   0 3p
+Cblind   bol_blind 0 0.5p
+Rgood    vdd good_act   bolometer r=290k noisy=0
+Rgood_b  vdd good_blind bolometer r=290k noisy=0
 Sgood    good_act   bol_act   good  0 row_switch
 Sgood_b  good_blind bol_blind good  0 row_switch
 Ropen    vdd open_act   1g

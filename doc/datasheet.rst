@@ -187,7 +187,8 @@ are bench models of R(T) = 290 kOhm exp(-0.023 (T - 27 C)), which gives
      - 1 pF
    * - bad rows, recovery bench
      - each line switched to 1 GOhm (open) for 30 us and back, then to
-       1 kOhm (shorted) for 30 us and back, with the CTIA in reset
+       1 kOhm (shorted) for 30 us and back, with the CTIA in reset; the
+       line capacitances stay on bol_act and bol_blind
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff
 (1.98 V, 80 C, low R and C). Rows with a temperature list run at each of those
@@ -610,7 +611,10 @@ The sequence bench runs steps 1 to 4 on one column in one transient.
 =======================
 
 The register runs at 1 MHz. The table below gives the timing that the flow
-and the transistor-level register check assume and measure.
+and the logic bench assume and measure. The transistor-level register check
+(make register-check) shows that trim_sdo follows the falling edge, but it
+runs the kit's cell netlists without junction areas or wire loads, so no
+launch delay is given from it.
 
 .. list-table::
    :header-rows: 1
@@ -628,10 +632,6 @@ and the transistor-level register check assume and measure.
    * - shift and load
      - rising edge
      - rtl/trim_register.sv
-   * - trim_sdo launched after the falling edge, tt
-     - 1.45 ns
-     - transistor-level check of the routed register (make register-check
-       at a3430bd)
    * - hold margin of trim_sdo at the next column
      - half a period less the skew
      - logic bench, 5 ns skew against 1 ns clock-to-output

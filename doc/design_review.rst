@@ -499,8 +499,8 @@ its extracted layout, unless a row names another run.
        a copy with trim_sdo taken from the last shift flop, the same bench
        gave 11,013 chain mismatches (codes shifted one place), and none with
        the skew set to zero (signoff sim, 2026-12-21). make register-check at
-       tt: trim_sdo rises 0.96 ns after the falling edge and holds the
-       previous bit between the edges
+       tt: trim_sdo follows the falling edge and holds the previous bit
+       between the edges
    * - R13
      - A fall read from the second run alone is (r + 1) LSB, and over the
        search's range of r a healthy fall overlaps the 0.5 LSB of a Cint

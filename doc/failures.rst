@@ -287,7 +287,7 @@ ss and ff, which fail the step row.
 With trim_sdo launched on the falling edge, the register check first read the
 delay from the falling clock edge to trim_sdo as 0.62 ns at tt, because
 ngspice stepped across the edge in one step. The falling edges now get the
-same breakpoint corners as the rising ones, and the delay reads 0.96 ns. The
+same breakpoint corners as the rising ones, and the check read 0.96 ns. The
 stage takes a bit that settled half a period earlier, so the coarse steps did
 not move a bit, only the measured delay.
 

@@ -56,6 +56,17 @@ def test_slow_loop_gives_worst_with_sign(tmp_path, loop, row, sign):
     assert abs(worst) == pytest.approx(300.0 * np.exp(-2.5), rel=1e-3)
 
 
+def test_settling_after_the_reading(tmp_path):
+    # a 2 us loop kicked by 0.3 V is outside 2.5 mV until 2 us ln(120) = 9.58 us,
+    # and its worst error from 5 us on is the one at 5 us
+    time, table = recovery(tau_act=2e-6)
+    code, printed = run(tmp_path, time, table)
+    assert code == 0
+    assert float(printed["open_act_within_us"]) == pytest.approx(9.75)
+    assert float(printed["short_act_worst_after_mv"]) == pytest.approx(300.0 * np.exp(-2.5), rel=1e-3)
+    assert float(printed["open_blind_within_us"]) == pytest.approx(1.25)
+
+
 def test_undisturbed_line_fails(tmp_path):
     # a row switch that never reached the line reads as no error at all
     code, printed = run(tmp_path, *recovery(kick=0.0))

@@ -80,6 +80,8 @@ while i < length(strobe)
 end
 
 * first trim_sdo rise, launched by the falling edge at 5.5u
+* The kit's cell netlists carry no junction areas and no wire loads, so this
+* delay checks that trim_sdo follows the falling edge, not the chip's delay.
 meas tran sdo_rise when v(trim_sdo)=0.9 rise=1
 let launch = sdo_rise - 5.5025u
 echo "register check: trim_sdo rises $&launch s after the falling clock edge"
