@@ -15,7 +15,11 @@ held at 0.5 V below vdd by its own bias loop, a five-transistor OTA driving a
 pfet_01v8_lvt pass device, so the active current i_a and the blind current
 i_b are set by the reference and the resistances and not by a threshold.
 Each OTA has a slew boost that is idle within about 40 mV of balance, so that
-a loop settles within the 5 us reset after a shorted pixel in the row before. A
+both loops settle within 2.5 mV inside the 5 us reset after a shorted pixel in
+the row before. After an open pixel the active loop, whose 3 pF line the
+bolometer alone charges back, is within 2.5 mV 5 us after the row switch at
+ss, but swings out of that band again, to 3.65 mV, and stays within it only
+from 6.0 us (recovery bench in CI at 9049c58). A
 low-voltage cascode NMOS mirror sinks 0.92 i_b from the CTIA input x, and a
 4-bit binary trim DAC on the same mirror gate lines sinks a further
 0.01 code i_b. The CTIA integrates the residual
@@ -213,7 +217,9 @@ PASS with all four planted faults caught, and every row is met except the
 stretch noise row, which gates nothing. The last six rows are the project's
 own: the one-code step that proves the CTIA's gain, the bias loops' recovery
 after a bad row, and the trim DAC under 20 fixed-seed mismatch samples at
--20 C.
+-20 C. The recovery row comes from the CI run at 9049c58 (2026-12-22), after
+its bench kept the line capacitances on bol_act and bol_blind across the row
+switch; every other row of that run equals the one below.
 
 .. list-table::
    :header-rows: 1
@@ -359,9 +365,9 @@ after a bad row, and the trim DAC under 20 fixed-seed mismatch samples at
      - extracted blocks and register
    * - Both bias loops 5 us after an open or a shorted row, worst bias error
      - at least -2.5, at most 2.5
-     - 0.5202
+     - 1.292
      - mV
-     - ff
+     - ss
      - extracted blocks
    * - Trim DAC LSB under mismatch, every sample
      - at least 0.9, at most 1.1

@@ -924,6 +924,10 @@ and sequence benches was gathered into one helper and the core's drain and
 source tracks into one drawing procedure (the core's GDS equal by XOR), took
 13.6 minutes (817 s), and its five specification tables equal those of
 a3430bd line for line.
+A clean-clone CI run at 9049c58, with the recovery bench's line capacitances
+kept on bol_act and bol_blind, took 17.0 minutes (1,022 s, dac 25.5
+core-minutes against 16.5); its tables equal a3430bd's but for the recovery
+row, now 1.292 mV at ss.
 
 8. Runs not yet made
 ====================

@@ -123,7 +123,12 @@ four planted faults caught. Every row is met but the stretch noise row,
 which gates nothing and stands in `signoff/pending` with its figures. The
 last six rows are the project's own: the one-code step that proves the
 CTIA's gain, the bias loops' recovery 5 us after an open or a shorted row,
-and the trim DAC under 20 mismatch samples. The step reads about 0.955,
+and the trim DAC under 20 mismatch samples. The recovery row comes from the
+CI run at 9049c58 on 2026-12-22, after its bench kept the line capacitances
+on bol_act and bol_blind across the row switch; every other row of that run
+equals the tables here. In that run the active loop at ss reads 1.292 mV 5 us
+after an open row, rises to 3.651 mV after that instant and stays within
+2.5 mV from 6.0 us. The step reads about 0.955,
 because the CTIA's extraction adds 450 fF between x and vout to the Cint
 units that the step is divided by. The datasheet, doc/datasheet.rst, gives
 the pins, the bench conditions, the layout, the trim over a 640-column
@@ -153,7 +158,7 @@ array, the register's timing and the main curves.
 | Input-referred current noise over 10 kHz, estimate from .noise | at most 80 | 524.98 | pA | ff | 95.867 | 524.98 | missed (stretch) |
 | Whole column, one-code step against 0.01 i_b t / Cint | at least 0.7, at most 1.4 | 0.9496 |  | ff | 0.9496 | 0.9598 | met on the schematic |
 | Production trim sequence, step from the kept code toward vcm | at least 0.7, at most 1.4 | 0.9551 |  | tt | 0.9551 | 0.9551 | met |
-| Both bias loops 5 us after an open or a shorted row, worst bias error | at least -2.5, at most 2.5 | 0.5202 | mV | ff | 0.4141 | 0.5202 | met |
+| Both bias loops 5 us after an open or a shorted row, worst bias error | at least -2.5, at most 2.5 | 1.292 | mV | ss | 0.5076 | 1.292 | met |
 | Trim DAC LSB under mismatch, every sample | at least 0.9, at most 1.1 | 0.98305 | % | ss temp=-20 sample 16 | 0.98305 | 1.014 | met |
 | Trim DAC DNL under mismatch, every sample | at most 0.3 | 0.2489 | LSB | ff temp=-20 sample 16 | 0.05318 | 0.2489 | met |
 | Trim DAC monotonic under mismatch, every sample (1 = yes) | at least 1 | 1 |  | tt temp=-20 sample 1 | 1 | 1 | met |
@@ -198,6 +203,9 @@ commit a3430bd took 12 minutes on 8 cores, 6.7 of them in the column's
 specification rows (50 core-minutes) and 1.9 in its faults, and the drawn
 blocks' and the whole column's own runs took about 3 minutes together. A
 last run at 6cedac7 took 14 minutes and gave the same tables line for line.
+The run at 9049c58 took 17 minutes (1,022 s), 9.8 of them in the column's
+specification rows (73.9 core-minutes; the DAC bench, whose netlists did not
+change, took 25.5 against 16.5 at a3430bd).
 The design review record gives the profile beside those of the earlier runs.
 `make sequence` runs the production trim at tt in one transient through the
 register. `make flow` places and routes the trim register into build/flow
