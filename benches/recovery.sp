@@ -28,10 +28,10 @@ Vgood    good  0 pwl(0 1 40u 1 40.001u 0 70u 0 70.001u 1 100u 1 100.001u 0 130u 
 Vopen    open  0 pwl(0 0 40u 0 40.001u 1 70u 1 70.001u 0)
 Vshort   short 0 pwl(0 0 100u 0 100.001u 1 130u 1 130.001u 0)
 
-Cline    bol_act   0 3p
-Cblind   bol_blind 0 0.5p
-Rgood    vdd good_act   bolometer r=290k noisy=0
-Rgood_b  vdd good_blind bolometer r=290k noisy=0
+Cline    bol_act   0 3p                                $ active column line, as in the bench loads
+Cblind   bol_blind 0 0.5p                              $ blind line, as in the bench loads
+Rgood    vdd good_act   bolometer r=290k noisy=0       $ the bench bolometer at 27 C
+Rgood_b  vdd good_blind bolometer r=290k noisy=0       $ the blind bolometer, same model
 Sgood    good_act   bol_act   good  0 row_switch
 Sgood_b  good_blind bol_blind good  0 row_switch
 Ropen    vdd open_act   1g
